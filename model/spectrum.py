@@ -1,0 +1,132 @@
+# ----------------------------------------------------------------------------
+# spectrum.py  harmonic distortion of a sampled record
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Record input
+# ----------------------------------------------------------------------------
+
+def read_record(path):
+    """Time and value columns of an ngspice wrdata file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SpectrumError(f"record not found: {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise SpectrumError(f"{path}:{number}: expected two columns, got {len(words)}")
+        try:
+            rows.append((float(words[0]), float(words[1])))
+        except ValueError:
+            raise SpectrumError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise SpectrumError(f"{path}: record holds {len(rows)} samples")
+    record = np.array(rows)
+    return record[:, 0], record[:, 1]
+
+
+def check_record(time, value, fundamental, cycles):
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise SpectrumError("record holds a value that is not finite")
+    step = np.diff(time)
+    if np.any(step <= 0):
+        raise SpectrumError("record time does not increase")
+    if np.ptp(step) > 1e-6 * np.mean(step):
+        raise SpectrumError("record is not uniformly sampled")
+    span = time[-1] - time[0] + np.mean(step)
+    needed = cycles / fundamental
+    if span < needed * (1 - 1e-6):
+        raise SpectrumError(f"record spans {span:.4g} s, {needed:.4g} s needed for "
+                            f"{cycles} cycles")
+    samples_per_cycle = 1 / (fundamental * np.mean(step))
+    if samples_per_cycle < 8:
+        raise SpectrumError(f"{samples_per_cycle:.1f} samples a cycle is too few")
+
+
+# ----------------------------------------------------------------------------
+# Harmonics
+# ----------------------------------------------------------------------------
+
+def harmonics(time, value, fundamental, count=9, cycles=None):
+    """Amplitudes of the fundamental and its harmonics 2..count.
+
+    The last whole `cycles` periods of the record are used, so that each
+    harmonic falls exactly on a DFT bin and no window is needed.
+    """
+    step = np.mean(np.diff(time))
+    per_cycle = 1 / (fundamental * step)
+    if cycles is None:
+        cycles = int(np.floor((len(time) * (1 + 1e-9)) / per_cycle))
+    if cycles < 1:
+        raise SpectrumError("record is shorter than one cycle")
+    check_record(time, value, fundamental, cycles)
+    length = int(round(cycles * per_cycle))
+    if abs(length - cycles * per_cycle) > 1e-3 * per_cycle:
+        raise SpectrumError("the sample step does not divide the period; "
+                            "resample on a step of period / N")
+    if count * cycles >= length / 2:
+        raise SpectrumError(f"harmonic {count} lies above the Nyquist frequency")
+    window = value[-length:]
+    spectrum = np.fft.rfft(window - np.mean(window)) * 2 / length
+    return np.abs(spectrum[[cycles * k for k in range(1, count + 1)]])
+
+
+def thd_db(amplitudes):
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.size < 2 or amplitudes[0] <= 0:
+        raise SpectrumError("no fundamental")
+    return 10 * np.log10(np.sum(amplitudes[1:] ** 2) / amplitudes[0] ** 2)
+
+
+def harmonic_db(amplitudes, order):
+    return 20 * np.log10(amplitudes[order - 1] / amplitudes[0])
+
+
+# ----------------------------------------------------------------------------
+# Bench post
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/thd.txt)")
+    parser.add_argument("--fundamental", type=float, default=2e6)
+    parser.add_argument("--count", type=int, default=9)
+    parser.add_argument("--cycles", type=int, default=None)
+    parser.add_argument("--prefix", default="thd")
+    args = parser.parse_args(argv)
+    record = args.record
+    if record is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            parser.error("no record given and SIGNOFF_DIR is not set")
+        record = os.path.join(folder, "thd.txt")
+    try:
+        time, value = read_record(record)
+        amplitudes = harmonics(time, value, args.fundamental, args.count, args.cycles)
+    except SpectrumError as error:
+        print(f"spectrum: {error}", file=sys.stderr)
+        return 1
+    print(f"{args.prefix}_dbc = {thd_db(amplitudes):.3f}")
+    print(f"{args.prefix}_hd2_dbc = {harmonic_db(amplitudes, 2):.3f}")
+    print(f"{args.prefix}_hd3_dbc = {harmonic_db(amplitudes, 3):.3f}")
+    print(f"{args.prefix}_fundamental_v = {amplitudes[0]:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

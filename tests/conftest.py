@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------------
+# conftest.py  import path for the model package
+# ----------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
