@@ -1,0 +1,41 @@
+* ----------------------------------------------------------------------------
+* gain_network.spice  split gain resistor, CCM and load resistors
+* ----------------------------------------------------------------------------
+* Every resistor is built from one res_high_po unit, 5.73 x 9.31 um, 600 Ohm
+* at tt. RG is two halves of two parallel units (300 Ohm each), each RL two
+* units in series (1.2 kOhm), so the gain 2 RL / RG holds over process.
+
+.subckt gain_network X1 X2 Z1 Z2 VCM VSS
+
+* ------------------------------------------------------------------ RG halves
+XRG1A X1  CT   VSS sky130_fd_pr__res_high_po w=5.73 l=9.31
+XRG1B X1  CT   VSS sky130_fd_pr__res_high_po w=5.73 l=9.31
+XRG2A X2  CT   VSS sky130_fd_pr__res_high_po w=5.73 l=9.31
+XRG2B X2  CT   VSS sky130_fd_pr__res_high_po w=5.73 l=9.31
+
+* ------------------------------------------------------------------ CCM
+* CT is a differential virtual ground. 20 pF puts the common-mode load of
+* each X node near RG/2 above 13 MHz, so one compensation serves both loops.
+XCM1  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM2  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM3  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM4  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM5  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM6  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM7  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM8  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* ------------------------------------------------------------------ RL
+XRL1A Z1  RL1  VSS sky130_fd_pr__res_high_po w=5.73 l=9.31
+XRL1B RL1 VCM  VSS sky130_fd_pr__res_high_po w=5.73 l=9.31
+XRL2A Z2  RL2  VSS sky130_fd_pr__res_high_po w=5.73 l=9.31
+XRL2B RL2 VCM  VSS sky130_fd_pr__res_high_po w=5.73 l=9.31
+
+* wire estimates
+cwx1  X1  VSS  30f
+cwx2  X2  VSS  30f
+cwz1  Z1  VSS  40f
+cwz2  Z2  VSS  40f
+cwct  CT  VSS  10f
+
+.ends gain_network
