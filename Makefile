@@ -38,6 +38,8 @@ function: rtl
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 	signoff run $(CONFIG)
 
 clean:

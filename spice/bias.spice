@@ -15,8 +15,7 @@ xenable_p            en_n           EN             VDD            VDD  sky130_fd
 * Core
 * ----------------------------------------------------------------------------
 * Every mirror is built from one PMOS unit (2.5 uA) and one NMOS unit (5 uA),
-* repeated, because the kit bins its models on total width and a scaled
-* device would not match its unit.
+* repeated, so that each ratio is a count of identical devices.
 
 * pmos unit, L 4 at 0.31 uA/um: as the L 2 row for gm/ID 8 (0.607 uA/um,
 * Vdsat 0.21)

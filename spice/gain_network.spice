@@ -14,8 +14,9 @@ XRG2A X2  CT   VSS sky130_fd_pr__res_high_po w=5.73 l=9.31
 XRG2B X2  CT   VSS sky130_fd_pr__res_high_po w=5.73 l=9.31
 
 * ------------------------------------------------------------------ CCM
-* CT is a differential virtual ground. 20 pF puts the common-mode load of
-* each X node near RG/2 above 13 MHz, so one compensation serves both loops.
+* CT is a differential virtual ground. With 40 pF the common-mode load of
+* each X node falls to RG/2 above 27 MHz, so one compensation serves both
+* loops.
 XCM1  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCM2  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCM3  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
@@ -24,6 +25,14 @@ XCM5  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCM6  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCM7  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCM8  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM9  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM10  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM11  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM12  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM13  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM14  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM15  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCM16  CT  VSS  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * ------------------------------------------------------------------ RL
 XRL1A Z1  RL1  VSS sky130_fd_pr__res_high_po w=5.73 l=9.31

@@ -1,0 +1,53 @@
+.. ----------------------------------------------------------------------------
+.. thd.rst  attempts at the THD row
+.. ----------------------------------------------------------------------------
+
+=====================
+THD row, attempts
+=====================
+
+The THD row asks for at most -60 dBc at 2 MHz and 1 V peak-to-peak
+differential output, at every corner and at 11 input CM points. Each attempt
+below was run with `signoff sim signoff/kahconveyamp.toml thd` on a variant
+netlist of the conveyor, at 0.85 V input CM unless stated. The variants are
+not kept, and the committed conveyor is the one named in attempt 2.
+
+1. Attempts
+===========
+
+The attempts are listed in the order in which they were run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 25 25
+
+   * - No.
+     - Change
+     - Result
+     - Finding
+   * - 1
+     - First cut: shared tail of 100 uA, Z cascodes at the size of the Z
+       mains (L 0.5), lag networks of 0.24 pF and 4.1 kOhm on both output
+       gates.
+     - -50.4 dBc at tt, with ideal 10 uA references in place of the bias
+       block
+     - The X follower error holds 3.6 % of the input at 2 MHz, and its
+       third harmonic sits 22.5 dB below it. The Z cascodes run short of
+       headroom at the top of the swing.
+   * - 2
+     - Shared tail of 200 uA with the pair widths raised (N pair 40/1,
+       P pair 225/0.5), Z cascodes widened to 216/0.35 and 81/0.35, a
+       lighter lag network on the NMOS gate, X PMOS widened to 156/1. This
+       is the committed conveyor.
+     - -55.5 dBc at tt; -43.7 dBc at ss_cold and 0.75 V, -51.9 dBc at
+       ss_hot and 0.95 V, -51.9 dBc at ff_cold and 1.25 V (whole run)
+     - At ss_cold the bias block delivers 7 uA instead of 10, J falls to
+       80 uA, and the class-AB stage is driven near class B at the 208 uA
+       signal peak.
+   * - 3
+     - Attempt 2 with the class-AB replicas at 1/20 (J 200 uA at tt) and
+       the Z cascode gates moved 0.1 V towards the rails.
+     - -59.9 dBc at tt, -49.3 dBc at ss_cold, -57.9 dBc at ss_hot,
+       -60.0 dBc at ff_cold
+     - The phase margin fell to 35.6 degrees and the noise rose to
+       12.26 nV/rtHz, so the change was not kept.
