@@ -6,18 +6,10 @@
 .include spice/amplifier_core.spice
 .include spice/kahconveyamp_analog.spice
 .include spice/kahconveyamp.spice
+.include bench/common/whole_circuit.sp
 .model test_control_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_control"]
 
 .param vicm=0.85 vdiff=0.25 ftone=1e6
-
-* ------------------------------------------------------------------ supplies and references
-vdd   vdd   0    {vdd}
-vcms  vcms  0    {vcm}
-rcm   vcms  vcm  10
-vthhs vthhs 0    {vcm+0.3}
-rthh  vthhs vthh 1k
-vthls vthls 0    {vcm-0.3}
-rthl  vthls vthl 1k
 
 * ------------------------------------------------------------------ 200 Ohm differential source
 vsp   sp    0    sin({vicm} {vdiff/4} {ftone} 0 0 0)
@@ -36,17 +28,6 @@ ren   ens   en   50
 rt1   t1s   test1 50
 rt0   t0s   test0 50
 rst   sts   start 50
-
-* ------------------------------------------------------------------ amplifier and loads
-xdut  inp inn outp outn atbp atbn vcm vthh vthl clk en test1 test0 start pass vdd 0 kahconveyamp
-clp   outp  0    2p
-cln   outn  0    2p
-* tester on the open test bus and PASS
-rtbp  atbp  vcm  1meg
-rtbn  atbn  vcm  1meg
-ctbp  atbp  0    5p
-ctbn  atbn  0    5p
-cpass pass  0    5p
 
 .control
 tran 1n 8u 0 1n

@@ -6,17 +6,10 @@
 .include spice/amplifier_core.spice
 .include spice/kahconveyamp_analog.spice
 .include spice/kahconveyamp.spice
+.include bench/common/whole_circuit.sp
 .model test_control_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_control"]
 
 .param vicm=0.85
-
-vdd   vdd   0    {vdd}
-vcms  vcms  0    {vcm}
-rcm   vcms  vcm  10
-vthhs vthhs 0    {vcm+0.3}
-rthh  vthhs vthh 1k
-vthls vthls 0    {vcm-0.3}
-rthl  vthls vthl 1k
 
 * the source stays connected to the open input switches
 vsp   sp    0    {vicm}
@@ -32,15 +25,6 @@ ren   ens   en   50
 rt1   0     test1 50
 rt0   t0s   test0 50
 rst   0     start 50
-
-xdut  inp inn outp outn atbp atbn vcm vthh vthl clk en test1 test0 start pass vdd 0 kahconveyamp
-clp   outp  0    2p
-cln   outn  0    2p
-rtbp  atbp  vcm  1meg
-rtbn  atbn  vcm  1meg
-ctbp  atbp  0    5p
-ctbn  atbn  0    5p
-cpass pass  0    5p
 
 .control
 tran 1n 5u 0 2n

@@ -9,20 +9,8 @@
 
 .param vicm=0.85
 
-* supplies, references and static logic (normal mode, enabled)
-vdd    vdd    0      {vdd}
-vcms   vcms   0      {vcm}
-rcm    vcms   vcm    10
-vthhs  vthhs  0      {vcm+0.3}
-rthh   vthhs  vthh   1k
-vthls  vthls  0      {vcm-0.3}
-rthl   vthls  vthl   1k
-vlhi   lhi    0      {vdd}
-ren    lhi    en     1k
-rselin lhi    selin  1k
-rselvc 0      selvcm 1k
-rselmi 0      selmir 1k
-rselbu 0      selbus 1k
+.include bench/common/analog_supplies.sp
+.include bench/common/analog_loads.sp
 
 * source, with a common-mode step for the transient
 vsp    sp     0      dc {vicm} pwl(0 {vicm} 1u {vicm} 1.001u {vicm+0.05})
@@ -47,17 +35,6 @@ vprobe1 xs1   x1     dc 0 ac 0
 iprobe1 0     x1     dc 0 ac 0
 vprobe2 xs2   x2     dc 0 ac 0
 iprobe2 0     x2     dc 0 ac 0
-
-* loads
-clp    outp   0      2p
-cln    outn   0      2p
-rtbp   atbp   vcm    1meg
-rtbn   atbn   vcm    1meg
-ctbp   atbp   0      5p
-ctbn   atbn   0      5p
-crdy   ready  0      5f
-chigh  high   0      5f
-clow   low    0      5f
 
 .control
 set noaskquit

@@ -38,11 +38,11 @@ The files are listed in the table below.
 |---|---|
 | spice/ | One block a file: conveyor, gain_network, amplifier_core, bias, test_mux, window_comparator, kahconveyamp_analog and the top level kahconveyamp |
 | rtl/ | test_control.sv and its d_cosim wrapper |
-| bench/ | ngspice benches, one a row group, and the sweep decks behind `make tables` |
+| bench/ | ngspice benches, one a row group, their shared fixtures in bench/common/, and the sweep decks behind `make tables` |
 | model/ | Spectrum measurement (THD) and the device table sweep |
 | signoff/ | Sign-off configuration, the copied limits and the pending list |
 | tests/ | pytest tests, cases/, fixtures/ and faults/ |
-| doc/ | Design review, design notes |
+| doc/ | Design review, design notes, recorded attempts at missed rows |
 
 ## 2. Results
 
