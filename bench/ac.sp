@@ -16,7 +16,6 @@ rsp   sp    inp  100
 rsn   sn    inn  100
 
 .control
-set noaskquit
 let points = vector(11) * 0.1 + 0.35
 let gains = vector(11)
 let widths = vector(11)

@@ -10,6 +10,7 @@
 .model test_control_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_control"]
 
 .param vicm=0.85 vdiff=0.25 ftone=1e6
+.csparam ftone={ftone}
 
 * ------------------------------------------------------------------ 200 Ohm differential source
 vsp   sp    0    sin({vicm} {vdiff/4} {ftone} 0 0 0)
@@ -33,16 +34,18 @@ rst   sts   start 50
 tran 1n 8u 0 1n
 let vout = v(outp) - v(outn)
 let vin  = v(inp) - v(inn)
-let phase = 2 * 3.14159265358979 * 1e6 * time
+let phase = 2 * pi * ftone * time
+* four whole cycles after the bias and the logic have settled
+let stop = 4e-6 + 4 / ftone
 let out_s = vout * sin(phase)
 let out_c = vout * cos(phase)
 let in_s  = vin * sin(phase)
 let in_c  = vin * cos(phase)
-meas tran out_a integ out_s from=4u to=8u
-meas tran out_b integ out_c from=4u to=8u
+meas tran out_a integ out_s from=4u to=$&stop
+meas tran out_b integ out_c from=4u to=$&stop
 meas tran in_a  integ in_s  from=4u to=8u
 meas tran in_b  integ in_c  from=4u to=8u
-meas tran out_dc avg vout from=4u to=8u
+meas tran out_dc avg vout from=4u to=$&stop
 let gain = 20 * log10(sqrt(out_a^2 + out_b^2) / sqrt(in_a^2 + in_b^2))
 let offset = out_dc * 1000
 echo "gain_db = $&gain"

@@ -37,7 +37,6 @@ vprobe2 xs2   x2     dc 0 ac 0
 iprobe2 0     x2     dc 0 ac 0
 
 .control
-set noaskquit
 let margins = vector(6)
 let crossings = vector(6)
 let levels = vector(3)

@@ -29,6 +29,8 @@ WIDTH_UM = 5.0
 QUANTITIES = ["id", "gm", "gds", "vdsat", "cgg", "vth"]
 GM_ID_POINTS = [8, 12, 15, 18, 20]
 LOADS_FF = [10, 25, 50, 100, 200, 400]
+# Below 10 nA/um the drain current is leakage, and gm/ID rises again.
+MIN_DENSITY = 10e-9
 
 
 def corners():
@@ -117,9 +119,10 @@ def figures(table, k):
 
 
 def at_gm_id(table, target):
-    """Index of the highest gate voltage at which gm/ID still reaches target."""
     gm_id = table["gm"] / np.maximum(table["id"], 1e-18)
     for k in range(len(gm_id) - 1, 0, -1):
+        if table["id"][k] / WIDTH_UM < MIN_DENSITY:
+            break
         if gm_id[k] >= target:
             return k
     return None

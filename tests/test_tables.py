@@ -32,3 +32,11 @@ def test_gm_id_lookup_takes_the_strongest_inversion_point():
     assert tables.at_gm_id(table, 12) == 2
     assert tables.at_gm_id(table, 8) == 3
     assert tables.at_gm_id(table, 25) is None
+
+
+def test_gm_id_lookup_stops_at_leakage():
+    # gm/ID peaks at 10 in inversion and climbs again only in leakage
+    table = {"id": np.array([1e-12, 1e-10, 1e-6, 5e-6]),
+             "gm": np.array([3e-11, 2e-9, 10e-6, 40e-6])}
+    assert tables.at_gm_id(table, 18) is None
+    assert tables.at_gm_id(table, 9) == 2
