@@ -8,6 +8,7 @@
 .include bench/common/analog_normal.sp
 
 .param vicm=0.85 vdiff=0.25 ftone=2e6
+.csparam ftone={ftone}
 * vdiff is the peak-to-peak input difference
 
 * 200 Ohm differential source
@@ -17,11 +18,62 @@ rsp   sp    inp  100
 rsn   sn    inn  100
 
 .control
-* 2 us to settle, then the eight cycles that the post reads
-tran 0.5n 6u 0 0.5n
-linearize v(outp) v(outn)
+set num_threads=1
+
+* ------------------------------------------------------------------ record
+* Four cycles to settle, then the eight that the post reads. The step gives
+* 24 points to a period of the ninth harmonic, the highest that the post
+* reads, and divides the tone period exactly.
+let settle = 4 / ftone
+let stop = settle + 8 / ftone
+let step = 1 / (9 * 24 * ftone)
+
+save outp outn xdut.x1 xdut.x2
+foreach side 1 2
+  foreach device xmxp xmzp xmzpc
+    save @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]
+    save @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  end
+  foreach device xmxn xmzn xmznc
+    save @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]
+    save @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  end
+end
+tran $&step $&stop $&settle $&step
+
+* ------------------------------------------------------------------ headroom at the peaks
+* least |Vds| - |Vdsat| over the record, worst of the two conveyors
+foreach device xmxp xmzp xmzpc
+  let least = 10
+  foreach side 1 2
+    let drain = @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]
+    let edge = @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let margin = minimum(abs(drain) - abs(edge))
+    if margin < least
+      let least = margin
+    end
+  end
+  echo "headroom_{$device}_v = $&least"
+end
+foreach device xmxn xmzn xmznc
+  let least = 10
+  foreach side 1 2
+    let drain = @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]
+    let edge = @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let margin = minimum(abs(drain) - abs(edge))
+    if margin < least
+      let least = margin
+    end
+  end
+  echo "headroom_{$device}_v = $&least"
+end
+
+* ------------------------------------------------------------------ records for the post
+linearize v(outp) v(outn) v(xdut.x1) v(xdut.x2)
 let vout = v(outp) - v(outn)
+let vx = v(xdut.x1) - v(xdut.x2)
 wrdata thd.txt vout
+wrdata thd_x.txt vx
 .endc
 
 .end

@@ -101,30 +101,58 @@ def harmonic_db(amplitudes, order):
 # Bench post
 # ----------------------------------------------------------------------------
 
+# records that the thd bench writes, and the prefix of each one's figures
+BENCH_RECORDS = (("thd.txt", "thd"), ("thd_x.txt", "x_thd"))
+
+
+def run_tone(default):
+    """Tone of the run, from its ftone parameter when signoff sets one."""
+    text = os.environ.get("SIGNOFF_FTONE")
+    if text is None:
+        return default
+    try:
+        tone = float(text)
+    except ValueError:
+        raise SpectrumError(f"SIGNOFF_FTONE is not a number: {text!r}") from None
+    if not np.isfinite(tone) or tone <= 0:
+        raise SpectrumError(f"SIGNOFF_FTONE is not a frequency: {text!r}")
+    return tone
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/thd.txt)")
-    parser.add_argument("--fundamental", type=float, default=2e6)
+    parser.add_argument("record", nargs="?",
+                        help="wrdata file (default: thd.txt and thd_x.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--fundamental", type=float, default=2e6,
+                        help="tone in Hz, unless the run sets ftone (SIGNOFF_FTONE)")
     parser.add_argument("--count", type=int, default=9)
     parser.add_argument("--cycles", type=int, default=None)
-    parser.add_argument("--prefix", default="thd")
+    parser.add_argument("--prefix", default="thd", help="figure prefix of a named record")
     args = parser.parse_args(argv)
-    record = args.record
-    if record is None:
+    if args.record is not None:
+        records = [(args.record, args.prefix)]
+    else:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             parser.error("no record given and SIGNOFF_DIR is not set")
-        record = os.path.join(folder, "thd.txt")
+        records = [(os.path.join(folder, name), prefix) for name, prefix in BENCH_RECORDS]
+
+    # every record is read before any figure is printed
+    results = []
     try:
-        time, value = read_record(record)
-        amplitudes = harmonics(time, value, args.fundamental, args.count, args.cycles)
+        fundamental = run_tone(args.fundamental)
+        for path, prefix in records:
+            time, value = read_record(path)
+            results.append((prefix, harmonics(time, value, fundamental, args.count, args.cycles)))
     except SpectrumError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
-    print(f"{args.prefix}_dbc = {thd_db(amplitudes):.3f}")
-    print(f"{args.prefix}_hd2_dbc = {harmonic_db(amplitudes, 2):.3f}")
-    print(f"{args.prefix}_hd3_dbc = {harmonic_db(amplitudes, 3):.3f}")
-    print(f"{args.prefix}_fundamental_v = {amplitudes[0]:.5f}")
+
+    for prefix, amplitudes in results:
+        print(f"{prefix}_dbc = {thd_db(amplitudes):.3f}")
+        print(f"{prefix}_hd2_dbc = {harmonic_db(amplitudes, 2):.3f}")
+        print(f"{prefix}_hd3_dbc = {harmonic_db(amplitudes, 3):.3f}")
+        print(f"{prefix}_fundamental_v = {amplitudes[0]:.5f}")
     return 0
 
 
