@@ -31,21 +31,33 @@ rt0   t0s   test0 50
 rst   sts   start 50
 
 .control
-tran 1n 8u 0 1n
+set num_threads=1
+
+* four whole cycles after the bias and the logic have settled
+let begin = 4u
+let stop = begin + 4 / ftone
+save outp outn inp inn
+tran 1n $&stop 0 1n
+
 let vout = v(outp) - v(outn)
 let vin  = v(inp) - v(inn)
 let phase = 2 * pi * ftone * time
-* four whole cycles after the bias and the logic have settled
-let stop = 4e-6 + 4 / ftone
 let out_s = vout * sin(phase)
 let out_c = vout * cos(phase)
 let in_s  = vin * sin(phase)
 let in_c  = vin * cos(phase)
-meas tran out_a integ out_s from=4u to=$&stop
-meas tran out_b integ out_c from=4u to=$&stop
-meas tran in_a  integ in_s  from=4u to=8u
-meas tran in_b  integ in_c  from=4u to=8u
-meas tran out_dc avg vout from=4u to=$&stop
+
+* A failed meas keeps the preset, which fails the gain.
+let out_a = 0
+let out_b = 0
+let in_a = 0
+let in_b = 0
+let out_dc = 1
+meas tran out_a integ out_s from=$&begin to=$&stop
+meas tran out_b integ out_c from=$&begin to=$&stop
+meas tran in_a  integ in_s  from=$&begin to=$&stop
+meas tran in_b  integ in_c  from=$&begin to=$&stop
+meas tran out_dc avg vout from=$&begin to=$&stop
 let gain = 20 * log10(sqrt(out_a^2 + out_b^2) / sqrt(in_a^2 + in_b^2))
 let offset = out_dc * 1000
 echo "gain_db = $&gain"

@@ -27,6 +27,8 @@ rt0   t0s   test0 50
 rst   0     start 50
 
 .control
+set num_threads=1
+save outp outn xdut.sel_vcm
 tran 1n 5u 0 2n
 let vdiff = v(outp) - v(outn)
 meas tran vos avg vdiff from=4u to=5u

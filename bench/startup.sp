@@ -44,6 +44,8 @@ rtbn  atbn  vcm  1meg
 cpass pass  0    5p
 
 .control
+set num_threads=1
+save vdd#branch vdd en xdut.sel_in xdut.sel_vcm xdut.sel_mirror xdut.sel_bus
 tran 5n 180u 0 20n
 let idd = -i(vdd)
 meas tran supply find v(vdd) at=10u

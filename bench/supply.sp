@@ -25,6 +25,8 @@ rt0   0     test0 50
 rst   0     start 50
 
 .control
+set num_threads=1
+save vdd#branch
 tran 1n 5u 0 2n
 meas tran idd avg i(vdd) from=4u to=5u
 let idd_ma = -idd * 1000
