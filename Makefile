@@ -2,13 +2,30 @@
 # Makefile  build, tables and tests of kahconveyamp
 # ----------------------------------------------------------------------------
 
-PYTHON   ?= python3
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
 IVERILOG ?= iverilog
 CONFIG   := signoff/kahconveyamp.toml
 
-.PHONY: all rtl tables test signoff function clean
+# Bench posts call python3, so the project environment comes first on PATH.
+export PATH          := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
+export MPLCONFIGDIR  ?= $(CURDIR)/build/matplotlib
+
+.PHONY: all venv rtl tables test signoff function clean
 
 all: rtl
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Logic for d_cosim
@@ -26,17 +43,17 @@ build/rtl/test_control: rtl/test_control.sv rtl/test_control_cosim.sv
 
 tables: build/tables/summary.md
 
-build/tables/summary.md: model/tables.py bench/tables_mos.sp bench/tables_driver.sp signoff/kahconveyamp.limits.toml
+build/tables/summary.md: model/tables.py bench/tables_mos.sp bench/tables_driver.sp signoff/kahconveyamp.limits.toml | $(VENV)/installed
 	$(PYTHON) model/tables.py --out build/tables
 
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
-function: rtl
+function: rtl venv
 	signoff sim $(CONFIG) function --corner tt
 
-test: rtl
+test: rtl venv
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'

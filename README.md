@@ -80,8 +80,8 @@ power_on_mode is a row of the project's own. The amplifier is not signed off.
 
 ## 3. Use
 
-The main job sets up the logic and runs the function bench at the typical
-corner, which prints the gain of a 1 MHz tone through the whole circuit:
+The main job runs the function bench at the typical corner, which prints the
+gain of a 1 MHz tone through the whole circuit:
 
     make function
 
@@ -90,8 +90,16 @@ The tests, as CI runs them, are:
     make test
 
 It runs the pytest tests and then `signoff run signoff/kahconveyamp.toml`
-whole. `.ci/run` installs the Python packages into build/venv, builds the
-logic and the device tables, and calls `make test`.
+whole. Both commands work on a fresh clone. Each creates build/venv from
+requirements.txt when it is missing, builds the logic for d_cosim, and puts build/venv first on PATH, so that the bench posts use the
+same Python. `make tables` sweeps the device tables into build/tables.
+`.ci/run` checks the tools, builds the logic and the tables, and calls
+`make test`.
+
+One bench at one corner is run with `signoff sim`, for example the THD bench
+at 200 kHz:
+
+    signoff sim signoff/kahconveyamp.toml thd --corner tt --at vicm=0.85 --at ftone=2e5
 
 ## 4. Tools
 
