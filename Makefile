@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 CONFIG   := signoff/kahconveyamp.toml
 
-.PHONY: all rtl tables test signoff function clean
+.PHONY: all rtl tables layout test signoff function clean
 
 all: rtl
 
@@ -28,6 +28,13 @@ tables: build/tables/summary.md
 
 build/tables/summary.md: model/tables.py bench/tables_mos.sp bench/tables_driver.sp signoff/kahconveyamp.limits.toml
 	$(PYTHON) model/tables.py --out build/tables
+
+# ----------------------------------------------------------------------------
+# Layout, drawn into build/gds
+# ----------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/core.py --out build/gds
 
 # ----------------------------------------------------------------------------
 # Checks
