@@ -12,7 +12,7 @@ export PATH          := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all venv rtl tables test signoff function clean
+.PHONY: all venv rtl tables layout test signoff function clean
 
 all: rtl
 
@@ -45,6 +45,13 @@ tables: build/tables/summary.md
 
 build/tables/summary.md: model/tables.py bench/tables_mos.sp bench/tables_driver.sp signoff/kahconveyamp.limits.toml | $(VENV)/installed
 	$(PYTHON) model/tables.py --out build/tables
+
+# ----------------------------------------------------------------------------
+# Layout, drawn into build/gds
+# ----------------------------------------------------------------------------
+
+layout: venv
+	$(PYTHON) layout/core.py --out build/gds
 
 # ----------------------------------------------------------------------------
 # Checks
