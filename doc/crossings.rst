@@ -250,6 +250,8 @@ The design targets are missed as follows.
 Start-up (1.22 us at worst), the power-on selects, J (177.2 uA at worst),
 the input switch Ron (61.24 Ohm at worst, ss at 0.93 V) and the comparator
 loads and states are met at every crossing. The comparator figures at the
-crossings lie within the spread of its sign-off corners. Resistor and
+crossings stay close to those of the sign-off corners, with loads of 57.92
+to 67.52 fF against 57.73 to 65.44 fF and decision times of 353 to 479 ns
+against 368 to 582 ns. Resistor and
 capacitor corners do not move the test_mux figures, because the block
 contains only transistors and wire capacitance estimates.
