@@ -13,22 +13,25 @@ XMB2   vbp   vbp   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=12     l=1    nf=1 
 XMB3   vbpf  IB    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=3.5    l=1    nf=1  ad=1.015 as=1.015 pd=7.58 ps=7.58
 XMB4   vbpf  vbpf  VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=5      l=1    nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58  $ fold source unit, 2 uA/um
 
-* fold cascode gates: replica of the cascode on IB times R, so the fold
-* sources keep about 0.3 V (top) and 0.35 V (bottom)
+* fold cascode gates: a replica of each cascode above a drop that sets
+* the fold source voltage, IB times R for the top (0.3 V) and a
+* weak-inversion diode in parallel with R for the bottom (0.35 V), which
+* keeps the P pair out of triode at 0.29 V input at ff, 85 C
 XMB5   vcp   IB    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=3.5    l=1    nf=1  ad=1.015 as=1.015 pd=7.58 ps=7.58
 XMB6   vcp   vcp   cpr   VDD   sky130_fd_pr__pfet_01v8_lvt w=16.5   l=0.5  nf=2  ad=2.392 as=4.785 pd=17.08 ps=34.16  $ XMP7 at its density
 XRCP   VDD   cpr   VSS sky130_fd_pr__res_high_po w=0.35 l=32
 XMB7   vcn   vbp   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=12     l=1    nf=1  ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMB8   vcn   vcn   cnr   VSS   sky130_fd_pr__nfet_01v8_lvt w=3.2    l=0.5  nf=1  ad=0.928 as=0.928 pd=6.98 ps=6.98  $ XMN7 at its density
-XRCN   cnr   VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=38
+XRCN   cnr   VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XMB15  cnr   cnr   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=200    l=1    nf=8  ad=29 as=36.25 pd=202.3 ps=252.9  $ 0.05 uA/um
 
-* Z cascode gates. Each Z main sits at the drop across a weak-inversion
-* diode in parallel with a resistor, which moves less over the corners than
-* IB times R and leaves the cascode its room at ss, 85 C.
+* Z cascode gates. The Z PMOS main sits at IB times R, which grows with
+* the peak current where the bias block runs high (ff, 85 C). The Z NMOS
+* main sits at the drop across a weak-inversion diode in parallel with R,
+* which moves less over the corners and leaves its cascode room at ss.
 XMB9   vzp   IB    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=3.5    l=1    nf=1  ad=1.015 as=1.015 pd=7.58 ps=7.58
 XMB10  vzp   vzp   zpr   VDD   sky130_fd_pr__pfet_01v8_lvt w=19.35  l=0.5  nf=1  ad=5.612 as=5.612 pd=39.28 ps=39.28  $ one XMZPC finger
-XMB13  zpr   zpr   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=400    l=1    nf=16 ad=58 as=65.25 pd=404.6 ps=455.2  $ 0.025 uA/um
-XRZP   VDD   zpr   VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRZP   VDD   zpr   VSS sky130_fd_pr__res_high_po w=0.35 l=37
 XMB11  vzn   vbp   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=12     l=1    nf=1  ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMB12  vzn   vzn   znr   VSS   sky130_fd_pr__nfet_01v8_lvt w=6.45   l=0.5  nf=1  ad=1.87 as=1.87 pd=13.48 ps=13.48  $ one XMZNC finger
 XMB14  znr   znr   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=200    l=1    nf=8  ad=29 as=36.25 pd=202.3 ps=252.9  $ 0.05 uA/um
@@ -72,7 +75,7 @@ XMP5   fl    vbpf  VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=20     l=1    nf=2 
 XMP6   fr    vbpf  VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=20     l=1    nf=2  ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMP7   a1    vcp   fl    VDD   sky130_fd_pr__pfet_01v8_lvt w=66     l=0.5  nf=6  ad=9.57 as=12.76 pd=67.74 ps=90.32  $ 0.6 uA/um: gm/ID 14
 XMP8   a2    vcp   fr    VDD   sky130_fd_pr__pfet_01v8_lvt w=66     l=0.5  nf=6  ad=9.57 as=12.76 pd=67.74 ps=90.32
-XMN5   gl    b1    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=14     l=1    nf=2  ad=2.03 as=4.06 pd=14.58 ps=29.16  $ 40 to 200 uA, Vdsat 0.25 at the top
+XMN5   gl    b1    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=14     l=1    nf=2  ad=2.03 as=4.06 pd=14.58 ps=29.16  $ 40 to 250 uA, Vdsat 0.25 at the top
 XMN6   gr    b1    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=14     l=1    nf=2  ad=2.03 as=4.06 pd=14.58 ps=29.16
 XMN7   b1    vcn   gl    VSS   sky130_fd_pr__nfet_01v8_lvt w=12.8   l=0.5  nf=2  ad=1.856 as=3.712 pd=13.38 ps=26.76  $ 3.1 uA/um: gm/ID 15
 XMN8   b2    vcn   gr    VSS   sky130_fd_pr__nfet_01v8_lvt w=12.8   l=0.5  nf=2  ad=1.856 as=3.712 pd=13.38 ps=26.76
@@ -92,9 +95,9 @@ XMFN2  a2    vabn  b2    b2    sky130_fd_pr__nfet_01v8_lvt w=6.4    l=0.5  nf=2 
 * sitting at 0.35 V against about 0.85 V on X.
 XMXP   X     a2    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=423.8  l=1    nf=30 ad=61.45 as=65.55 pd=432.5 ps=461.3  $ J at 0.61 uA/um, gm/ID 12
 XMXN   X     b2    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=121.9  l=1    nf=30 ad=17.68 as=18.85 pd=130.6 ps=139.3  $ J at 2.1 uA/um, gm/ID 13
-XMZP   zp    a2    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=453.9  l=1    nf=31 ad=67.94 as=67.94 pd=477.8 ps=477.8
+XMZP   zp    a2    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=452.3  l=1    nf=31 ad=67.7 as=67.7 pd=476.2 ps=476.2
 XMZPC  Z     vzp   zp    VDD   sky130_fd_pr__pfet_01v8_lvt w=600    l=0.5  nf=31 ad=89.81 as=89.81 pd=628.6 ps=628.6  $ 0.65 uA/um at the peak: Vdsat 0.10
-XMZN   zn    b2    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=130.6  l=1    nf=31 ad=19.55 as=19.55 pd=144.1 ps=144.1
+XMZN   zn    b2    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=130.1  l=1    nf=31 ad=19.47 as=19.47 pd=143.6 ps=143.6
 XMZNC  Z     vzn   zn    VSS   sky130_fd_pr__nfet_01v8_lvt w=200    l=0.5  nf=31 ad=29.94 as=29.94 pd=215.7 ps=215.7  $ 2 uA/um at the peak: Vdsat 0.10
 
 * ------------------------------------------------------------------ compensation
