@@ -6,7 +6,7 @@
 kahconveyamp design notes
 ==============================
 
-Each note gives a failure met while the first whole circuit was built, its
+Each note gives a failure met while the circuit was built or reworked, its
 cause and its fix. "Sign-off run" below means `signoff run
 signoff/kahconveyamp.toml` (signoff 1.6c) on the first landing, with every
 block as its schematic. "Block run" means a check deck of the block alone,
@@ -125,8 +125,188 @@ through 1 MOhm.
 ---------------------
 
 A single NMOS-input stage missed a threshold of VCM - 0.4 V by 42 mV at tt,
-because the threshold pair cannot conduct there. Each comparator now has an
-NMOS-input and a PMOS-input stage, selected by the sign of the threshold
-against VCM. A 0.5 pF second-stage gate on the high-gain node first gave a
-320 ns decision, and a small differential second stage brought it to 133 ns
-at worst.
+because the threshold pair cannot conduct there. The first circuit gave each
+comparator an NMOS-input and a PMOS-input stage, selected by the sign of the
+threshold against VCM. That put four large gates on each output, 0.34 to
+0.49 pF on OUTP and a different load on OUTN, with an offset of 12 to 21 mV
+at 3 sigma.
+
+2.4 Window comparator inputs
+----------------------------
+
+The comparator was reworked so that OUTP and OUTN each drive one NMOS
+follower at constant current, shared by both comparators, and every path
+passes one NMOS and one PMOS follower of the same lengths, so that the
+follower gains cancel. The failures met on the way are listed below, each
+from the comparator bench.
+
+- A first rework fed OUTP and OUTN to one degenerated NMOS pair per
+  comparator. At an output difference of 0.45 to 0.5 V the device on the
+  lower output was nearly cut off, lost its bootstrap, and that output saw
+  78 to 96 fF against 18 fF on the other. The followers at constant current
+  replaced it.
+- A PMOS follower of 800 um2 at 1 uA had its transit frequency below 2 MHz
+  and passed the cut-off of the core gates back to OUTP as a 22 to 30 fF
+  difference. The output PMOS followers now run at 8 uA on 400 um2.
+- At ss_cold the output follower sink ran out of headroom at 2 uA with OUTN
+  at 0.6 V (12.7 fF on that port), so the followers run at 1 uA.
+- Pairs pushed far out of balance starved the fold, and the core devices
+  went into triode with about 1 pF on the fold node, which slowed recovery
+  to 1.6 us. Catch devices now hold the fold 0.3 V below its nominal level,
+  and narrow clamps keep the mirror output and the fold sources out of
+  triode when the output rails.
+- At ss_cold the PMOS follower on VCM had 0.18 V left for its current source,
+  which moved the low trip point by 151 mV. The follower sources now work in
+  weak inversion.
+- A pair degeneration of 0.7 V starved the tail at ss_hot so that LOW never
+  re-asserted. The degeneration was returned to 0.4 V.
+
+The comparator bench gives 57.7 to 65.4 fF on each output, a difference of
+at most 5.9 fF and decisions in 368 to 582 ns at the sign-off corners. The
+decision is slower than the first circuit's 133 ns, which the 1.6 us that the
+self-test holds each mode leaves ample.
+
+3. Conveyor rework
+==================
+
+The first circuit missed the thd row at every corner (-42.1 dBc at ss_cold)
+and left no margin for layout on bandwidth, phase margin and noise. "Block
+run" below means a check deck of the analog top kept outside the repository,
+with the same models and corner cards as the sign-off header.
+
+3.1 THD budget at ss_cold
+-------------------------
+
+The budget was worked at ss, 1.7 V, -40 C, the corner where the bias block
+gives 6.98 uA instead of 10 uA. The first circuit had J = 83 uA there, T = 17
+at 2 MHz and T = 6.0 at 6 MHz (stability bench), and -43.6 dBc at 0.85 V.
+
+- Drive error. The X devices follow the product law I(P) I(N) = J^2 in the
+  measured range, so the gate drive is v = n Ut asinh(i / 2J), whose third
+  harmonic is u^2 / 24 of the fundamental with u = i / 2J. The peak RG current
+  is i = 208 uA. At J = 154 uA (first circuit at tt) this gives -34.4 dBc,
+  against -33.6 dBc measured (-51.6 dBc at X with T = 7.9 at 6 MHz).
+- J. A J of 26 IB gives 181 uA at ss_cold (u = 0.575, drive error -37.2 dBc),
+  260 uA at tt and 243 uA at ss_hot.
+- Loop gain. The X error is the drive error divided by T at 6 MHz. For
+  -67 dBc at ss_cold T(6 MHz) must reach 31, that is a single-slope crossover
+  near 190 MHz.
+- Phase margins. With the fold node near 400 MHz and the X node near 700 MHz
+  (RG/2 with about 0.8 pF), a 190 MHz crossover leaves about 50 degrees in
+  differential mode and, with the lag of CCM, about 46 degrees in common mode.
+  T of 27 at 6 MHz and 55 degrees cannot both be had with these poles.
+- Headroom. At the highest-J corner of the 1.7 V window (ss_hot, J = 243 uA,
+  x = i / 2J = 0.43) the peak is J (x + sqrt(1 + x^2)) = 368 uA. X at 1.41 V
+  leaves the X PMOS 0.29 V, so its Vdsat at 368 uA must stay at 0.19 V, which
+  the tables give at 0.90 uA/um for L 1 (409 um). Each Z stack has 0.56 V
+  between the output peak and its rail.
+- Z copy. Its error is the X output conductance times V(X), of which the cubic
+  part is about lambda (RG/2) i^2 / (16 J). With lambda = 0.21 /V at -40 C and
+  L 1, it is -60.5 dBc at J = 181 uA.
+- Supply. 4 J at tt is 1.04 mA, the tails 0.64 mA and the folds, stacks and
+  biases about 0.5 mA, 2.2 mA in all with the bias block and comparator,
+  against 3 mA.
+
+The budget thus closes at ss_cold only with the X error and the Z copy both
+near -61 dBc, about -58 dBc added in power, and the circuit was expected to
+land within a few dB of the limit there. The figures measured on the reworked
+circuit are in the thd attempts document (section 1).
+
+3.2 Loop gain against phase margin
+----------------------------------
+
+With the first circuit's lag networks removed, the phase at 100 MHz was
+-131 degrees in a block run, against -90 for a single pole. The open-loop
+node transfers showed two causes. The fold node of the P pair (gr) carried
+about 0.5 pF at 3 kOhm (the cascode at 20 uA), a pole near 130 MHz, and the
+NMOS output gate b2 reached the PMOS gate a2 only through the floating
+devices (3.5 kOhm into 0.7 pF, 66 MHz) whenever the P pair alone conducts.
+The branch current was doubled to 40 uA, the P pair moved to L 0.35, the
+cascode gates were decoupled (their diode bias let the gate follow the source
+and the fold node peak), and a 2 pF MIM capacitor between a2 and b2 (and
+0.5 pF between a1 and b1) keeps both gates driven above the floating
+devices' corner. The lag networks are gone, so the gate node is the dominant
+pole. The stability bench gives 52.4 to 55.7 degrees in differential mode
+and 48.4 to 49.7 in common mode, with T at 6 MHz of 14.9 to 22.0 (worst
+input CM at each corner). The design targets of 55 degrees and a T of 27 at
+6 MHz are not met.
+
+3.3 Short X devices
+-------------------
+
+A block run with the X and Z PMOS at L 0.5 gave T of 19 at 6 MHz but a gain
+that rose by 0.54 dB from 0.35 to 1.35 V input CM, because lambda of the
+PMOS at L 0.5 (0.42 /V) is three times that of the NMOS, and the static Z
+copy reached -60 dBc. Both X devices went back to L 1 (lambda near 0.13 /V
+on both sides at tt).
+
+3.4 Z cascodes at the peaks
+---------------------------
+
+With the first circuit's Z cascode gates the NMOS cascode kept 0.07 V and
+the PMOS cascode 0.01 V at the output peaks, so the Z copy, not lambda,
+carried its -66 dBc static distortion. Moving the cascode gates alone gave
+-71.8 dBc in a block run. The cascodes are now L 0.5 and wide, and each main
+sits at a drop that keeps both devices 0.1 V above Vdsat at the peak.
+
+3.5 Tracking the X voltage in Z
+-------------------------------
+
+The Z cascode gates were coupled to X through capacitors so that the Z
+mains would see the X swing. The cascode's own Vgs already tracks 38 % (NMOS)
+to 72 % (PMOS) of it through the signal current, so full coupling overshot
+and gave -56 dBc at tt, and partial coupling helped at one input CM and hurt
+at another (-70.6 dBc at 0.35 V, -53.6 dBc at 1.25 V at ss_cold). The idea
+was dropped.
+
+3.6 J at ss_cold
+----------------
+
+With the stacks at a resistor-set Vds the ratio J / IB fell from 26 at tt to
+20.6 at ss_cold, because the floating PMOS at 0.34 V carries less than its
+replica at 0.67 V. The stacked and floating NMOS now sit in isolated p-wells
+on their sources, and J at 26 IB gives 153.3 uA at worst (ss_cold) in the
+stability bench.
+
+3.7 Common-mode margin
+----------------------
+
+The common-mode loop had 6 degrees less than the differential loop, which a
+block run with a 1 nF CCM removed entirely. CCM was raised from 40 to 80 pF
+by stacking cap_mim_m3_2 units over the cap_mim_m3_1 units, in the same
+area. It gives about 4 degrees. CMRR did not move (36.3 dB at 80 pF against
+36.5 dB at 40 pF, 30 samples at tt).
+
+3.8 Gain spread and flatness
+----------------------------
+
+The copy gain falls with the Vds difference between X (about 0.85 V) and the
+Z mains (0.35 V), and lambda is 0.21 /V at -40 C against 0.14 /V at 27 C, so
+the gain read 11.57 dB at ss_cold against 12.01 dB at ss_hot with the Z mains
+at a resistor-set voltage. A bias that holds the NMOS main at a diode drop in
+parallel with a resistor took the spread to 0.26 dB. A PMOS to NMOS balance
+of the Z copies (0.93 to 1.07) took cm_flatness from 0.37 to 0.17 dB at
+ss_cold, but it turns noise of J into output noise (12.9 against
+11.8 nV/rtHz) and shifted the output CM into the Z headroom at ss_hot
+(-55 dBc), so it was not kept. cm_flatness is pending.
+
+3.9 Noise
+---------
+
+A resistor-capacitor filter on the reference lines (200 kOhm, 2 pF) added
+more thermal noise than it removed, because the 2 pF does not shunt the
+resistor at 1 MHz. It was removed. Narrower bottom fold sinks did not help,
+because a third of their noise at 1 MHz is flicker. The noise bench gives
+11.8 nV/rtHz at tt.
+
+3.10 ff at 1.7 V and 85 C
+-------------------------
+
+At this crossing the bias block gives its highest current, J reached 328 uA,
+and the loop gain collapsed at 0.35 V input CM (T of 4.2 at 6 MHz) because
+the P pair went into triode under a bottom fold node at 0.51 V. The Z PMOS
+main had no headroom at any input CM (THD -47.7 dBc). The bottom fold now
+sits at a weak-inversion diode drop in parallel with a resistor, which falls
+at ff and 85 C, and the Z PMOS main at IB times R, which rises there. The
+crossing then gives -58.8 to -62.7 dBc in a block run (section 2 of the
+range crossings document has the crossing runs).

@@ -8,7 +8,8 @@ kahconveyamp design review
 
 The plan of the amplifier was reviewed before design work by reviewers who
 had only the specification and the plan, and a second reading of the plan
-added three cases. Each finding below holds the failing case, its severity,
+added three cases. The first whole circuit was then reviewed on a clean
+clone, which changed sections 4, 5, 7 and 8 of the plan (findings 11 to 28). Each finding below holds the failing case, its severity,
 the fix or the reason for none, and the bench and row or run that covers it.
 Rows are those of the specification unless marked as the project's own.
 
@@ -152,3 +153,146 @@ The three cases below were read from the plan and the specification.
        nonzero output in mode 11, and must hold runs whose thresholds make
        each result 0. Neither the bench nor the sequencer is built yet.
      - selftest row (pending)
+
+3. Review of the first circuit
+==============================
+
+The findings of the review of the first circuit are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 32 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - Distortion is carried by the X follower error: -51.6 dBc at X
+       against -53.8 dBc at the output (tt, 0.85 V, 2 MHz).
+     - Blocks thd
+     - Faster single-slope loop (branch current 40 uA, decoupled cascode
+       gates, 2 pF between the output gates, no lag networks) and J of 26
+       IB. T at 6 MHz is 14.9 to 22.0, short of the target of 27 (design
+       notes 3.2).
+     - thd row with x_thd_dbc printed beside it; stability bench t2/t4/t6
+       figures
+   * - 12
+     - J halves at ss_cold (83 uA), and THD is -42 to -44 dBc at every
+       input CM there.
+     - Blocks thd at ss_cold
+     - J set by two replica fingers at 20 uA, replicas at the X length,
+       NMOS stack and floating devices in isolated p-wells on their
+       sources (design notes 3.6).
+     - class_ab_current row of the project's own (153.3 uA at ss_cold);
+       thd row at ss_cold
+   * - 13
+     - Loop gain dips at the tail hand-over (ff_cold, 1.25 V).
+     - Blocks thd, erodes bandwidth
+     - The N pair moved to L 0.5 at the P pair's gm/ID, and the hand-over
+       point is a point of its own in the stability bench.
+     - stability bench at vicm = VCM; ac and thd rows at 11 CM points
+   * - 14
+     - No margin left for layout on bandwidth, phase margin and noise.
+     - Blocks the extracted core
+     - Bandwidth now 42.8 MHz worst and noise 11.8 nV/rtHz. Phase margin
+       is 48.4 degrees, short of the 55 degree target (common-mode loop).
+     - bandwidth, noise and stability rows, rerun on the extracted core
+   * - 15
+     - The window comparator loads OUTP with 0.34 to 0.49 pF and OUTN
+       differently.
+     - Erodes bandwidth and CMRR
+     - Constant-current NMOS followers on OUTP and OUTN shared by both
+       comparators (design notes 2.4). This changes the comparator's
+       architecture.
+     - comparator_load_outp, comparator_load_outn, comparator_load_match,
+       comparator_high_offset and comparator_low_offset rows of the
+       project's own
+   * - 16
+     - CCM turns common mode into a differential output (CMRR 36.1 dB).
+     - Erodes the stretch CMRR row
+     - Not closed. CCM at 40 or 80 pF gives the same CMRR (36.3 and 36.5
+       dB), so CCM is not the limit. The worst sample improves to 45.6 dB
+       at 0.45 V input CM, away from the hand-over, where the offsets of
+       the two pairs differ (design notes 3.7).
+     - cmrr stretch row (pending)
+   * - 17
+     - Transients save every node.
+     - Minor
+     - Every transient bench saves only what its measures and post read,
+       and the thd step follows the ninth harmonic (99 s to 27 s for one
+       thd run at tt).
+     - CI wall time in the closing note
+   * - 18
+     - The README's test command needs a set-up that it does not do.
+     - Minor
+     - make test and make function build build/venv from requirements.txt
+       when it is missing.
+     - fresh clone run of both commands
+   * - 19
+     - The function bench's input window is fixed.
+     - Minor
+     - Input and output are integrated over the same window, derived from
+       ftone.
+     - function and function_tt rows
+   * - 20
+     - Headroom checked at the wrong current.
+     - Blocks thd at ss
+     - X PMOS sized for 368 uA at ss_hot with Vdsat at most 0.19 V; the
+       thd bench prints the headroom of each X and Z device at the peaks.
+     - thd row at ss_cold and ss_hot; headroom figures of the thd bench
+   * - 21
+     - A phase-lag network cannot steepen the loop.
+     - Blocks thd
+     - The lag networks were removed; the gate nodes are the dominant
+       pole.
+     - stability bench t2/t4/t6 figures
+   * - 22
+     - T of 100 at 2 MHz does not fit the budgets.
+     - Blocks thd or supply
+     - T at 2 MHz is 42.7 to 64.1 at 2.5 mA. The budget of design notes
+       3.1 shows the bound.
+     - stability bench; supply_current row
+   * - 23
+     - The common-mode loop can ring when its gain drops.
+     - Blocks stability
+     - Both loops are scaled by 1/3 and 1/10 in the stability bench. The
+       least phase is -154.6 degrees (common-mode loop at T/3), short of
+       the -150 degree design limit. No event rings.
+     - stability bench scaled_phase_deg (pending as a target) and
+       loop_oscillations row
+   * - 24
+     - The THD budget does not close at the loop-gain target alone.
+     - Blocks the THD target
+     - Budget worked at ss_cold in design notes 3.1. The thd row is met
+       at -60.5 dBc worst; the -65 dBc target is not.
+     - thd row
+   * - 25
+     - The loop gain that matters is at the harmonic's frequency.
+     - Blocks thd
+     - T is printed at 2, 4 and 6 MHz.
+     - stability bench t6_min (14.9 worst, target 27, pending)
+   * - 26
+     - The J window does not fit the bias spread.
+     - Erodes thd margin
+     - J of 26 IB: 153.3 uA at ss_cold, 271.7 uA at tt, 276.7 uA at
+       ff_cold.
+     - class_ab_current row of the project's own
+   * - 27
+     - Small-signal margins miss a large-signal oscillation.
+     - Blocks stability
+     - The stability bench runs EN rising with CT discharged, a full 0.35
+       to 1.35 V CM step and a 2.4 times full-scale overdrive at both CM
+       ends, and counts ringing above 2 mV 2 us after each event.
+     - loop_oscillations row of the project's own (0 at every corner)
+   * - 28
+     - A model that divides by T at the fundamental is 9.5 dB optimistic.
+     - Blocks model_thd
+     - Belongs to the model, which is not built yet.
+     - model_thd row (pending)
+
+The changes of the rework to the architecture (the comparator's follower
+inputs, the conveyor's compensation by the output-gate capacitance, and the
+80 pF CCM) have not yet had a review of their own. They stand in the
+pending list until they have.

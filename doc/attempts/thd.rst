@@ -15,7 +15,8 @@ not kept, and the committed conveyor is the one named in attempt 2.
 1. Attempts
 ===========
 
-The attempts are listed in the order in which they were run.
+The attempts of the first circuit are listed in the order in which they
+were run.
 
 .. list-table::
    :header-rows: 1
@@ -51,3 +52,45 @@ The attempts are listed in the order in which they were run.
        -60.0 dBc at ff_cold
      - The phase margin fell to 35.6 degrees and the noise rose to
        12.26 nV/rtHz, so the change was not kept.
+
+2. Rework
+=========
+
+The attempts of the rework are listed below. Each was run on a variant
+netlist in a block run (a check deck of the analog top outside the
+repository, with the sign-off header's models and corner cards) at the
+stress points ss_cold at 0.35 to 1.35 V, ss_hot at 0.35 and 1.35 V, tt and
+ff_cold, and the kept one through the thd bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 25 25
+
+   * - No.
+     - Change
+     - Result
+     - Finding
+   * - 4
+     - X and Z at L 0.5 on both sides, J of 26 IB, fold branches at 60 uA,
+       no lag networks, a 2 pF capacitor between the output gates.
+     - -57.2 dBc at tt (X node -67.2 dBc); static copy -60.0 dBc
+     - The loop gain rose (T of 19 at 6 MHz) but the Z copy and the gain
+       over input CM (0.54 dB) fell with the PMOS lambda of 0.42 /V.
+   * - 5
+     - X and Z at L 1, Z cascodes at L 0.5 and wide, J of 30 IB, PMOS to NMOS
+       balance of the Z copies of 0.95 to 1.05 with a DC return of the
+       difference.
+     - -60.8 dBc worst at ss_cold, -58.5 dBc at ss_hot at 1.35 V
+     - Met at ss_cold, but the noise rose to 12.9 nV/rtHz and the output CM
+       shift of the balance ran the Z cascodes out of headroom at ss_hot.
+   * - 6
+     - J of 26 IB, no balance, the Z PMOS main at IB times R and the Z NMOS
+       main and bottom fold at a diode drop in parallel with R. This is the
+       kept conveyor.
+     - -60.5 dBc worst (ss_cold, 0.35 V); -63.2 dBc worst at tt
+     - The thd row is met on the schematic at all 44 points. At ss_cold the
+       X node carries -61 dBc, as section 3.1 of the design notes predicts.
+
+The figures of attempt 6 come from `signoff sim signoff/kahconveyamp.toml thd
+--corner tt,ss_cold,ss_hot,ff_cold` on the schematic. The stretch row at tt
+(-70 dBc) is missed.
