@@ -191,9 +191,12 @@ def dimension(value):
     return f"{value:g}".replace(".", "p")
 
 
-def draw_mos(cell, kind, width, length, fingers, strap=0.5):
+def draw_mos(cell, kind, width, length, fingers, strap=0.5, raised=()):
     # Sources are strapped above the fingers, drains below, and the gates
-    # joined by a poly bar under the drain strap.
+    # joined by a poly bar under the drain strap. Drain columns listed in
+    # raised go up instead, under a met2 source strap, to a second drain
+    # strap above it, which interleaves two devices that share gate and
+    # source.
     polarity, low_vt, shortest = MOS[kind]
     if length < shortest or width < 0.42:
         raise ValueError(f"{kind} has no model at w={width} l={length}")
@@ -207,9 +210,14 @@ def draw_mos(cell, kind, width, length, fingers, strap=0.5):
         rect(cell, "lvtn", *grow(diff, LVTN_OVER))
 
     # straps
-    source = rect(cell, "met1", 0.03, width + STRAP_GAP, right - 0.03, width + STRAP_GAP + strap)
+    source_layer = "met2" if raised else "met1"
+    inset = -0.015 if raised else 0.03
+    source = rect(cell, source_layer, inset, width + STRAP_GAP, right - inset, width + STRAP_GAP + strap)
     drain = rect(cell, "met1", 0.03, -STRAP_GAP - strap, right - 0.03, -STRAP_GAP)
     gate_y0 = drain[1] - 0.2 - 0.29
+    upper = None
+    if raised:
+        upper = rect(cell, "met1", 0.03, source[3] + 0.4, right - 0.03, source[3] + 0.4 + strap)
 
     # source and drain columns, even ones sources
     for column in range(fingers + 1):
@@ -217,8 +225,14 @@ def draw_mos(cell, kind, width, length, fingers, strap=0.5):
         lic = cuts(cell, "licon", LICON, LICON_SPACE, x0 + 0.06, 0.06, x0 + 0.23, width - 0.06)
         li = rect(cell, "li", x0 + 0.06, lic[1] - 0.08, x0 + 0.23, lic[3] + 0.08)
         mc = cuts(cell, "mcon", 0.17, 0.19, x0 + 0.06, li[1], x0 + 0.23, li[3])
-        if column % 2 == 0:
+        if column % 2 == 0 and raised:
             rect(cell, "met1", x0 + 0.03, mc[1] - 0.06, x0 + 0.26, source[3])
+            pad = rect(cell, "met1", x0 - 0.015, source[1], x0 + 0.305, source[3])
+            cuts(cell, "via1", 0.15, 0.17, *grow(pad, -0.085))
+        elif column % 2 == 0:
+            rect(cell, "met1", x0 + 0.03, mc[1] - 0.06, x0 + 0.26, source[3])
+        elif column in raised:
+            rect(cell, "met1", x0 + 0.03, mc[1] - 0.06, x0 + 0.26, upper[3])
         else:
             rect(cell, "met1", x0 + 0.03, drain[1], x0 + 0.26, mc[3] + 0.06)
 
@@ -237,7 +251,10 @@ def draw_mos(cell, kind, width, length, fingers, strap=0.5):
     mc = cuts(cell, "mcon", 0.17, 0.19, li[0], li[1], li[2], li[3])
     gate = rect(cell, "met1", min(mc[0] - 0.06, source[0]), gate_y0, max(mc[2] + 0.06, source[2]), gate_y0 + 0.29)
 
-    return {"source": source, "drain": drain, "gate": gate, "diff": diff}
+    pins = {"source": source, "drain": drain, "gate": gate, "diff": diff}
+    if upper:
+        pins["upper"] = upper
+    return pins
 
 
 def junctions(width, length, fingers):
@@ -470,12 +487,408 @@ def primitives():
     return top_cell
 
 
+# ----------------------------------------------------------------------------
+# Conveyor
+# ----------------------------------------------------------------------------
+
+RISER_WIDTH  = 0.4
+RISER_PITCH  = 1.0
+TRACK_PITCH  = 1.0
+SPINE_WIDTH  = 0.8
+SPINE_PITCH  = 1.6
+ROUTE_SPACE  = 0.3
+DEVICE_GAP   = 1.5
+GROUP_GAP    = 3.0
+ISOLATED_GAP = 6.0
+CHANNEL_EDGE = 0.8
+RISER_SPAN   = 20.0     # strap length served by one riser
+
+# wide nets: track and spine width
+WIDE = {"VDD": 2.0, "VSS": 2.0, "X": 1.0, "XS": 0.5, "Z": 1.0}
+
+PORTS = ["Y", "XS", "X", "Z", "IB", "VCM", "VDD", "VSS"]
+
+# pin side: up into the channel above, down into the one below
+SIDE = {"source": "up", "upper": "up", "left": "up", "right": "up", "top": "up", "drain": "down",
+        "gate": "down", "well": "down", "bottom": "down"}
+
+
+def resistor_bar(width, length):
+    # res_high_po drawn along x, one contact slot at each head
+    cell = gdstk.Cell(f"res_high_po_w{dimension(width)}_l{dimension(length)}")
+    total = 2 * RES_HEAD + length
+    rect(cell, "poly", 0, 0, total, width)
+    rect(cell, "poly_res", RES_HEAD, 0, RES_HEAD + length, width)
+    # rpm is 1.27 wide at least, so a narrow bar carries it wider
+    flank = max(0.2, (1.27 - width) / 2)
+    rect(cell, "rpm", -0.2, -flank, total + 0.2, width + flank)
+    rect(cell, "psdm", -0.11, -flank + 0.09, total + 0.11, width + flank - 0.09)
+    rect(cell, "npc", -0.095, -0.095, total + 0.095, width + 0.095)
+    pins = {}
+    middle = width / 2
+    for name, x0 in (("left", 0.08), ("right", total - 2.08)):
+        rect(cell, "licon", x0, middle - 0.095, x0 + 2.0, middle + 0.095)
+        li = rect(cell, "li", x0 - 0.08, middle - 0.17, x0 + 2.08, middle + 0.17)
+        cuts(cell, "mcon", 0.17, 0.19, li[0] + 0.06, li[1], li[2] - 0.06, li[3])
+        pins[name] = rect(cell, "met1", li[0] + 0.03, middle - 0.25, li[2] - 0.03, middle + 0.25)
+    return cell, pins
+
+
+def cap_device(size):
+    # The top plate leaves on met4 above the bottom plate and drops to a met2
+    # pad clear of it, and the bottom plate to a met2 strip below.
+    cell = gdstk.Cell(f"cap_mim_m3_1_w{dimension(size)}_routed")
+    unit, pins = mim_unit(size)
+    cell.add(gdstk.Reference(unit))
+    plate = pins["bottom"]
+    rect(cell, "met3", plate[0], plate[1] - 0.8, plate[2], plate[1])
+    bottom = rect(cell, "met2", plate[0] + 0.5, plate[1] - 0.7, plate[2] - 0.5, plate[1] - 0.3)
+    cuts(cell, "via2", 0.2, 0.2, bottom[0] + 0.1, bottom[1] + 0.085, bottom[2] - 0.1, bottom[3] - 0.085)
+    middle = (plate[0] + plate[2]) / 2
+    neck = rect(cell, "met4", middle - 1.0, pins["top"][3] - 1.0, middle + 1.0, plate[3] + 2.2)
+    landing = (middle - 1.0, plate[3] + 1.4, middle + 1.0, plate[3] + 2.2)
+    rect(cell, "met3", *landing)
+    cuts(cell, "via3", 0.2, 0.2, *grow(landing, -0.1))
+    top = rect(cell, "met2", *landing)
+    cuts(cell, "via2", 0.2, 0.2, *grow(landing, -0.1))
+    return cell, {"top": top, "bottom": bottom}
+
+
+def mos_cell(kind, width, length, fingers, raised=()):
+    name = f"{kind}_w{dimension(width)}_l{dimension(length)}_f{fingers}"
+    if raised:
+        name += "_split"
+    cell = gdstk.Cell(name)
+    return cell, draw_mos(cell, kind, width, length, fingers, raised=tuple(raised))
+
+
+def via(cell, cut, x, y):
+    # one cut with its landing pads, centred on (x, y)
+    size, below, above = {"via1": (0.15, "met1", "met2"), "via2": (0.2, "met2", "met3"),
+                          "via3": (0.2, "met3", "met4")}[cut]
+    rect(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    pad = size / 2 + 0.09
+    rect(cell, below, x - pad, y - pad, x + pad, y + pad)
+    rect(cell, above, x - pad, y - pad, x + pad, y + pad)
+
+
+class Channel:
+    # horizontal met3 tracks, one for each net, fed by met2 risers
+
+    def __init__(self):
+        self.nets = []
+        self.sides = {}
+        self.top = self.bottom = 0.0
+
+    def add(self, net, side):
+        if net not in self.nets:
+            self.nets.append(net)
+        self.sides.setdefault(net, set()).add(side)
+
+    def order(self):
+        # Nets fed only from the row above sit at the top and nets fed only
+        # from below at the bottom, so that their risers never cross.
+        rank = lambda net: 1 if len(self.sides[net]) > 1 else (0 if "above" in self.sides[net] else 2)
+        self.nets.sort(key=lambda net: (rank(net), net))
+
+    def height(self):
+        return 2 * CHANNEL_EDGE + sum(TRACK_PITCH - 0.5 + WIDE.get(net, 0.5) for net in self.nets)
+
+    def place(self, top):
+        self.top = top
+        self.track = {}
+        y = top - CHANNEL_EDGE
+        for net in self.nets:
+            width = WIDE.get(net, 0.5)
+            self.track[net] = (y - width, y)
+            y -= width + TRACK_PITCH - 0.5
+        self.bottom = y - CHANNEL_EDGE + (TRACK_PITCH - 0.5)
+        return self.bottom
+
+
+def conveyor_rows():
+    # (group well, [(instance, device, {pin: net})]); n wells name their body
+    nch, pch = "nfet_01v8_lvt", "pfet_01v8_lvt"
+    std = lambda d, s, g: {"drain": d, "source": s, "gate": g}
+    split = lambda d, u, s, g: {"drain": d, "upper": u, "source": s, "gate": g}
+    xz_pattern = lambda fingers: [c for c in range(1, fingers + 1, 2) if (c // 2) % 2 == 0]
+    rows = [
+        # tail, mirror and fold sources
+        [(("n", "VDD"), [
+            ("XMB2",  mos_cell(pch, 6.0, 1, 2),    std("vbp", "VDD", "vbp")),
+            ("XMB7",  mos_cell(pch, 6.0, 1, 2),    std("vcn", "VDD", "vbp")),
+            ("XMB11", mos_cell(pch, 6.0, 1, 2),    std("vzn", "VDD", "vbp")),
+            ("XMSN3", mos_cell(pch, 12.0, 1, 2),   std("vabn", "VDD", "vbp")),
+            ("XMPT",  mos_cell(pch, 12.0, 1, 32),  std("tp", "VDD", "vbp")),
+            ("XMPCL", mos_cell(pch, 12.0, 1, 8),   std("fl", "VDD", "cp")),
+            ("XMPD",  mos_cell(pch, 12.0, 1, 16),  std("cp", "VDD", "cp")),
+            ("XMPCR", mos_cell(pch, 12.0, 1, 8),   std("fr", "VDD", "cp")),
+            ("XMP5",  mos_cell(pch, 10.0, 1, 2),   std("fl", "VDD", "vbpf")),
+            ("XMP6",  mos_cell(pch, 10.0, 1, 2),   std("fr", "VDD", "vbpf")),
+            ("XMB4",  mos_cell(pch, 2.5, 1, 2),    std("vbpf", "VDD", "vbpf")),
+        ])],
+        # P input pair, first half of the quad, and the tail switch
+        [(("n", "tp"), [
+            ("XMP1A", mos_cell(pch, 13.0, 0.35, 9),  std("gr", "tp", "Y")),
+            ("XMP2A", mos_cell(pch, 13.0, 0.35, 9),  std("gl", "tp", "XS")),
+            ("XMSW",  mos_cell(pch, 13.0, 0.35, 18), std("sw", "tp", "VCM")),
+        ])],
+        [(("n", "tp"), [
+            ("XMP2B", mos_cell(pch, 13.0, 0.35, 9),  std("gl", "tp", "XS")),
+            ("XMP1B", mos_cell(pch, 13.0, 0.35, 9),  std("gr", "tp", "Y")),
+        ])],
+        # P output devices, X and Z interleaved, with the Z cascode
+        [(("n", "VDD"), [
+            ("XMXZP", mos_cell(pch, 14.13, 1, 62, xz_pattern(62)), split("X", "zp", "VDD", "a2")),
+            ("XMZPC", mos_cell(pch, 19.35, 0.5, 31), std("Z", "zp", "vzp")),
+            ("XMB10", mos_cell(pch, 9.675, 0.5, 2),  std("vzp", "zpr", "vzp")),
+            ("XMP7",  mos_cell(pch, 11.0, 0.5, 6),   std("a1", "fl", "vcp")),
+            ("XMP8",  mos_cell(pch, 11.0, 0.5, 6),   std("a2", "fr", "vcp")),
+            ("XMB6",  mos_cell(pch, 8.25, 0.5, 2),   std("vcp", "cpr", "vcp")),
+            ("XMSP1", mos_cell(pch, 16.305, 1, 2),   std("sp1", "VDD", "sp1")),
+        ])],
+        # floating PMOS, each in the well of its source
+        [(("n", "sp1"), [("XMSP2", mos_cell(pch, 8.0, 0.5, 4), std("vabp", "sp1", "vabp"))]),
+         (("n", "a1"),  [("XMFP1", mos_cell(pch, 8.0, 0.5, 4), std("b1", "a1", "vabp"))]),
+         (("n", "a2"),  [("XMFP2", mos_cell(pch, 8.0, 0.5, 4), std("b2", "a2", "vabp"))])],
+        # floating NMOS in isolated p-wells on their sources
+        [(("iso", ""), [
+            ("XMSN2", nmos_isolated(nch, 3.2, 0.5, 2), {"drain": "vabn", "source": "sn1", "gate": "vabn", "well": "VDD"}),
+            ("XMFN1", nmos_isolated(nch, 3.2, 0.5, 2), {"drain": "a1", "source": "b1", "gate": "vabn", "well": "VDD"}),
+            ("XMFN2", nmos_isolated(nch, 3.2, 0.5, 2), {"drain": "a2", "source": "b2", "gate": "vabn", "well": "VDD"}),
+        ])],
+        # compensation and cascode gate decoupling
+        [(("cap", ""), [
+            ("XCAB",  cap_device(31.6), {"top": "b2",  "bottom": "a2"}),
+            ("XCAB1", cap_device(15.8), {"top": "b1",  "bottom": "a1"}),
+            ("XCDN",  cap_device(22.4), {"top": "vcn", "bottom": "VSS"}),
+            ("XCDP",  cap_device(22.4), {"top": "vcp", "bottom": "VDD"}),
+            ("XCZN",  cap_device(22.4), {"top": "vzn", "bottom": "VSS"}),
+            ("XCZP",  cap_device(22.4), {"top": "vzp", "bottom": "VDD"}),
+        ])],
+        # N output devices, X and Z interleaved, with the Z cascode
+        [(("p", "VSS"), [
+            ("XMXZN", mos_cell(nch, 4.063, 1, 62, xz_pattern(62)), split("X", "zn", "VSS", "b2")),
+            ("XMZNC", mos_cell(nch, 6.45, 0.5, 31), std("Z", "zn", "vzn")),
+            ("XMB12", mos_cell(nch, 3.225, 0.5, 2), std("vzn", "znr", "vzn")),
+            ("XMN7",  mos_cell(nch, 6.4, 0.5, 2),   std("b1", "gl", "vcn")),
+            ("XMN8",  mos_cell(nch, 6.4, 0.5, 2),   std("b2", "gr", "vcn")),
+            ("XMB8",  mos_cell(nch, 1.6, 0.5, 2),   std("vcn", "cnr", "vcn")),
+            ("XMSN1", mos_cell(nch, 4.688, 1, 2),   std("sn1", "VSS", "sn1")),
+        ])],
+        # tail sinks, bottom folds and bias
+        [(("p", "VSS"), [
+            ("XMB0",  mos_cell(nch, 1.75, 1, 2),  std("IB", "VSS", "IB")),
+            ("XMB1",  mos_cell(nch, 1.75, 1, 2),  std("vbp", "VSS", "IB")),
+            ("XMB3",  mos_cell(nch, 1.75, 1, 2),  std("vbpf", "VSS", "IB")),
+            ("XMB5",  mos_cell(nch, 1.75, 1, 2),  std("vcp", "VSS", "IB")),
+            ("XMB9",  mos_cell(nch, 1.75, 1, 2),  std("vzp", "VSS", "IB")),
+            ("XMSP3", mos_cell(nch, 3.5, 1, 2),   std("vabp", "VSS", "IB")),
+            ("XMND",  mos_cell(nch, 8.0, 1, 26),  std("sw", "VSS", "sw")),
+            ("XMNT",  mos_cell(nch, 8.0, 1, 26),  std("tn", "VSS", "sw")),
+            ("XMNC",  mos_cell(nch, 8.0, 1, 26),  std("cp", "VSS", "sw")),
+            ("XMN5",  mos_cell(nch, 7.0, 1, 2),   std("gl", "VSS", "b1")),
+            ("XMN6",  mos_cell(nch, 7.0, 1, 2),   std("gr", "VSS", "b1")),
+            ("XMB14", mos_cell(nch, 12.5, 1, 16), std("znr", "VSS", "znr")),
+            ("XMB15", mos_cell(nch, 12.5, 1, 16), std("cnr", "VSS", "cnr")),
+        ])],
+        # N input pair quad
+        [(("p", "VSS"), [
+            ("XMN1A", mos_cell(nch, 5.0, 0.5, 4), std("fr", "tn", "Y")),
+            ("XMN2A", mos_cell(nch, 5.0, 0.5, 4), std("fl", "tn", "XS")),
+        ])],
+        [(("p", "VSS"), [
+            ("XMN2B", mos_cell(nch, 5.0, 0.5, 4), std("fl", "tn", "XS")),
+            ("XMN1B", mos_cell(nch, 5.0, 0.5, 4), std("fr", "tn", "Y")),
+        ])],
+        # bias resistors
+        [(("p", "VSS"), [
+            ("XRCN", resistor_bar(0.35, 50), {"left": "cnr", "right": "VSS"}),
+            ("XRCP", resistor_bar(0.35, 32), {"left": "VDD", "right": "cpr"}),
+        ])],
+        [(("p", "VSS"), [
+            ("XRZN", resistor_bar(0.35, 42), {"left": "znr", "right": "VSS"}),
+            ("XRZP", resistor_bar(0.35, 37), {"left": "VDD", "right": "zpr"}),
+        ])],
+    ]
+    return rows
+
+
+
+
+def free_slot(taken, x0, x1, y0, y1, net, width):
+    # nearest riser position to the strap's middle that clears other nets' met2
+    # Positions on a riser pitch from the strap's left end come first, so
+    # that a short strap still takes two risers.
+    middle = (x0 + x1) / 2
+    pitch = width + ROUTE_SPACE + 0.05
+    grid = [x0 + width / 2 + k * pitch for k in range(int((x1 - x0 - width) / pitch + 1e-6) + 1)]
+    fine = [x0 + width / 2 + k * 0.05 for k in range(int((x1 - x0 - width) / 0.05 + 1e-6) + 1)]
+    for x in sorted(grid, key=lambda v: abs(v - middle)) + fine:
+        x = snap(x)
+        box = (x - width / 2, min(y0, y1) - 0.2, x + width / 2, max(y0, y1) + 0.2)
+        if all(box[2] + ROUTE_SPACE <= other[0] or other[2] + ROUTE_SPACE <= box[0]
+               or box[3] + ROUTE_SPACE <= other[1] or other[3] + ROUTE_SPACE <= box[1]
+               for other, _ in taken):
+            return x, box
+    near = [(tuple(round(v, 2) for v in other), other_net) for other, other_net in taken
+            if other[0] < x1 + 1 and other[2] > x0 - 1]
+    raise ValueError(f"no riser room for {net} in {x0:.2f}..{x1:.2f}, y {y0:.2f}..{y1:.2f}: {near}")
+
+
+def on_met2(pins, pin):
+    return pin in ("top", "bottom") or (pin == "source" and "upper" in pins)
+
+
+def conveyor():
+    cell = gdstk.Cell("conveyor")
+    rows = conveyor_rows()
+
+    # ------------------------------------------------------------------ placement along each row
+    placed = []
+    for groups in rows:
+        x, entries = 0.0, []
+        for well, devices in groups:
+            gap = ISOLATED_GAP if well[0] == "iso" else DEVICE_GAP
+            members = []
+            for name, device, nets in devices:
+                (bx0, by0), (bx1, by1) = device[0].bounding_box()
+                members.append((name, device, nets, x - bx0, by0, by1))
+                x += bx1 - bx0 + gap
+            entries.append((well, members))
+            x += GROUP_GAP - gap
+        low = min(member[4] for _, members in entries for member in members)
+        high = max(member[5] for _, members in entries for member in members)
+        placed.append((entries, low, high))
+    width = max(x0 + (device[0].bounding_box()[1][0] - device[0].bounding_box()[0][0])
+                for entries, _, _ in placed for _, members in entries for _, device, _, x0, _, _ in members)
+
+    # ------------------------------------------------------------------ channels
+    channels = [Channel() for _ in range(len(rows) + 1)]
+    for index, (entries, _, _) in enumerate(placed):
+        for well, members in entries:
+            if well[0] in ("n", "p"):
+                channels[index].add(well[1], "below")
+                channels[index + 1].add(well[1], "above")
+            for _, _, nets, _, _, _ in members:
+                for pin, net in nets.items():
+                    if SIDE[pin] == "up":
+                        channels[index].add(net, "below")
+                    else:
+                        channels[index + 1].add(net, "above")
+    for channel in channels:
+        channel.order()
+
+    # rows stacked downward, each with room for its taps
+    margin = 0.5 + TAP_WIDTH + 1.3
+    y, baselines = 0.0, []
+    for index, (entries, low, high) in enumerate(placed):
+        y = channels[index].place(y)
+        baselines.append(y - margin - high)
+        y = baselines[-1] + low - margin
+    channels[-1].place(y)
+
+    # ------------------------------------------------------------------ devices, wells and taps
+    wanted = []
+
+    def serve(channel, net, box, met2):
+        count = max(1, round((box[2] - box[0]) / RISER_SPAN))
+        span = (box[2] - box[0]) / count
+        for part in range(count):
+            wanted.append((channel, net, box[0] + part * span, box[0] + (part + 1) * span, box, met2))
+
+    for index, (entries, low, high) in enumerate(placed):
+        baseline = baselines[index]
+        for well, members in entries:
+            diffs = []
+            for name, device, nets, x0, _, _ in members:
+                pins = place(cell, device, x0, baseline)
+                diffs.append(pins.get("diff") or pins.get("left") or pins.get("bottom"))
+                if "right" in pins:
+                    diffs.append(pins["right"])
+                for pin, net in nets.items():
+                    serve(index if SIDE[pin] == "up" else index + 1, net, pins[pin], on_met2(pins, pin))
+            # body taps above and below every group, within latch-up reach
+            x0g, x1g = min(b[0] for b in diffs), max(b[2] for b in diffs)
+            top, bottom = baseline + high + 0.5, baseline + low - 0.5
+            if well[0] in ("n", "p"):
+                body = well[1]
+                upper = tap_strip(cell, well[0], x0g, top, x1g, top + TAP_WIDTH)
+                lower = tap_strip(cell, well[0], x0g, bottom - TAP_WIDTH, x1g, bottom)
+                serve(index, body, upper, False)
+                serve(index + 1, body, lower, False)
+            if well[0] == "n":
+                rect(cell, "nwell", x0g - NWELL_OVER, lower[1] - NWELL_OVER, x1g + NWELL_OVER, upper[3] + NWELL_OVER)
+
+    # ------------------------------------------------------------------ risers
+    taken = {index: [] for index in range(len(channels))}
+    reach = {}
+    wanted.sort(key=lambda item: item[3] - item[2])
+    for channel, net, x0, x1, box, met2 in wanted:
+        track = channels[channel].track[net]
+        up = track[0] > box[3]
+        strap_y = (box[1] + box[3]) / 2
+        end_y = track[1] if up else track[0]
+        x, keep = free_slot(taken[channel], x0 + 0.25, x1 - 0.25, strap_y, end_y, net, RISER_WIDTH)
+        taken[channel].append((keep, net))
+        rect(cell, "met2", x - RISER_WIDTH / 2, min(strap_y, end_y), x + RISER_WIDTH / 2, max(strap_y, end_y))
+        if not met2:
+            via(cell, "via1", x, strap_y)
+        via(cell, "via2", x, (track[0] + track[1]) / 2)
+        low_x, high_x = reach.get((channel, net), (x, x))
+        reach[(channel, net)] = (min(low_x, x), max(high_x, x))
+
+    # ------------------------------------------------------------------ spines
+    # A net that meets in more than one channel, or leaves the cell, gets a
+    # met4 spine right of the rows, and its tracks run out to it.
+    used = {}
+    for (channel, net) in reach:
+        used.setdefault(net, []).append(channel)
+    spined = [net for net in sorted(used, key=lambda n: (n not in PORTS, PORTS.index(n) if n in PORTS else 0, n))
+              if len(used[net]) > 1 or net in PORTS]
+    spine_x, x = {}, width + 3.0
+    for net in reversed(spined):
+        half = max(SPINE_WIDTH, WIDE.get(net, 0.5)) / 2
+        spine_x[net] = x + half
+        x += 2 * half + SPINE_PITCH - SPINE_WIDTH
+    field_right = x
+
+    for (channel, net), (low_x, high_x) in reach.items():
+        track = channels[channel].track[net]
+        right = spine_x.get(net, high_x) + 0.3
+        rect(cell, "met3", low_x - 0.3, track[0], max(right, high_x + 0.3), track[1])
+        if net in spine_x:
+            via(cell, "via3", spine_x[net], (track[0] + track[1]) / 2)
+
+    # ------------------------------------------------------------------ guard ring and spines
+    inner = (-1.5, channels[-1].bottom - 1.5, field_right + 1.0, 1.5)
+    ring = guard_ring(cell, "p", *inner)
+    exit_y = ring["bottom"][1] - 2.0
+    ports = {}
+    for net, x in spine_x.items():
+        half = max(SPINE_WIDTH, WIDE.get(net, 0.5)) / 2
+        ys = [y for channel in used[net] for y in channels[channel].track[net]]
+        y0 = exit_y if net in PORTS else min(ys)
+        ports[net] = rect(cell, "met4", x - half, y0, x + half, max(ys))
+        label(cell, "met4", net, x, (max(ys) + min(ys)) / 2)
+
+    # ring to VSS where its spine crosses the bottom edge
+    x = spine_x["VSS"]
+    edge = ring["bottom"]
+    middle = (edge[1] + edge[3]) / 2
+    for cut in ("via1", "via2", "via3"):
+        via(cell, cut, x, middle)
+    rect(cell, "met2", x - 0.5, middle - 0.5, x + 0.5, middle + 0.5)
+    rect(cell, "met3", x - 0.5, middle - 0.5, x + 0.5, middle + 0.5)
+    return cell, ports
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the core's cells as GDS.")
     parser.add_argument("--out", type=Path, default=Path("build/gds"))
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
-    for build in (gain_network, primitives):
+    for build in (gain_network, primitives, lambda: conveyor()[0]):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         top_cell = build()
         library.add(top_cell, *top_cell.dependencies(True))

@@ -112,9 +112,4 @@ XCDP   vcp   VDD   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCZN   vzn   VSS   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCZP   vzp   VDD   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* wire estimates
-cwa2  a2   VSS  15f
-cwb2  b2   VSS  15f
-cwx   X    VSS  10f
-
 .ends conveyor
