@@ -80,18 +80,32 @@ RES_HEAD     = 2.08     # contact slots 2.0 plus 0.08 of poly
 RES_GAP      = 0.48
 RES_PITCH    = RES_WIDTH + RES_GAP
 RING_GAP     = 0.48     # resistor poly to the substrate ring
-BAND         = 7.0      # runs beyond the resistor heads
-CT_NECK      = 4.0
 
 # top and bottom terminal of each unit, left to right
 UNIT_TOP     = ["VSS", "Z1",  "VCM", "X1", "X2", "X2", "X1", "Z2",  "VCM", "VSS"]
 UNIT_BOTTOM  = ["VSS", "RL1", "RL2", "CT", "CT", "CT", "CT", "RL2", "RL1", "VSS"]
+
+# Runs are met4 under met5, risers met1 to met3, so that a riser passes
+# under any run. Met5 sits inside the met4 of a run, so that neighbouring
+# runs keep the met5 spacing of 1.6.
+RUN_HEIGHT   = 8.0
+RUN_GAP      = 0.6
+RUN_INSET    = 0.6
+PIN_LENGTH   = 4.0
+CT_DEPTH     = 4.0      # CT strap below the bottom heads
+CT_NECK      = 8.0
+CT_CLEAR     = 1.3      # CT met4 to other met4 (cap2m.2b 1.2)
 
 CCM_UNITS    = 16
 CCM_COLUMNS  = 4
 CCM_SIZE     = 35.0
 CCM_GAP      = 1.5
 CCM_CLEAR    = 4.0      # substrate ring to the bank
+CCM_VIA4     = 0.4      # capm2 around via4
+STRIP_CLEAR  = 2.0      # capm to the VSS met4 strips
+STRIP_WIDTH  = 5.0
+
+LAYER["capm2"] = (97, 44)
 
 # ----------------------------------------------------------------------------
 # Shapes
@@ -317,13 +331,33 @@ def resistor_unit(length=RES_LENGTH):
 
 
 def mim_unit(size=CCM_SIZE):
-    # bottom plate reaches half the bank gap, so that neighbours merge
-    cell = gdstk.Cell(f"cap_mim_m3_1_w{dimension(size)}")
+    # An m3_2 unit is stacked over each m3_1 unit. Met4 is CT, the top plate
+    # of the lower unit and the bottom plate of the upper one. Plates reach
+    # half the bank gap, so that neighbours merge.
+    cell = gdstk.Cell(f"cap_mim_m3_1_m3_2_w{dimension(size)}")
     capm = rect(cell, "capm", 0, 0, size, size)
     bottom = rect(cell, "met3", *grow(capm, CCM_GAP / 2))
     cuts(cell, "via3", 0.2, 0.2, *grow(capm, -0.3))
-    top = rect(cell, "met4", *grow(capm, -0.195))
-    return cell, {"top": top, "bottom": bottom}
+    middle = rect(cell, "met4", *grow(capm, CCM_GAP / 2))
+    capm2 = rect(cell, "capm2", 0, 0, size, size)
+    name, cut, space, _ = CUT["met4"]
+    cuts(cell, name, cut, space, *grow(capm2, -CCM_VIA4))
+    top = rect(cell, "met5", *grow(capm2, CCM_GAP / 2))
+    return cell, {"bottom": bottom, "middle": middle, "top": top}
+
+
+def run(cell, box):
+    rect(cell, "met4", *box)
+    plate = rect(cell, "met5", *grow(box, -RUN_INSET))
+    name, size, space, enclosure = CUT["met4"]
+    cuts(cell, name, size, space, *grow(plate, -enclosure))
+    return box
+
+
+def riser(cell, box, into):
+    # met1 to met3 over the unit's column, met4 only where it meets its run
+    via_stack(cell, box, "met1", "met3")
+    via_stack(cell, (box[0], max(box[1], into[1]), box[2], min(box[3], into[3])), "met3", "met4")
 
 
 # ----------------------------------------------------------------------------
@@ -344,9 +378,8 @@ def gain_network():
     top_cell = gdstk.Cell("gain_network")
     unit = resistor_unit(RES_LENGTH)
     heads = [place(top_cell, unit, index * RES_PITCH, 0) for index in range(len(UNIT_TOP))]
-    height = 2 * RES_HEAD + RES_LENGTH
     high, low = heads[0]["top"], heads[0]["bottom"]
-    band_top, band_bottom = height + BAND, -BAND
+    last = len(UNIT_TOP) - 1
 
     def span(indices, y0, y1):
         return (column(min(indices))[0], y0, column(max(indices))[1], y1)
@@ -357,43 +390,46 @@ def gain_network():
     top = {net: units(UNIT_TOP, net) for net in ("Z1", "Z2", "X1", "X2", "VCM")}
     bottom = {net: units(UNIT_BOTTOM, net) for net in ("CT", "RL1", "RL2")}
 
-    # ------------------------------------------------------------------ top side
-    # Risers and bridges stack met1 to met3 over the heads, and the runs sit
-    # beyond them, so that no two nets overlap.
-    for net in ("Z1", "Z2"):
-        rect(top_cell, "met1", *span(top[net], high[1], band_top))
-    x2 = span(top["X2"], high[1], high[3])
-    via_stack(top_cell, x2, "met1", "met3")
-    x1 = span(top["X1"], high[3] + 1.0, band_top)
-    via_stack(top_cell, x1, "met2", "met3")
-    for index in top["X1"]:
-        via_stack(top_cell, span([index], high[1], x1[1]), "met1", "met3")
-    vcm = span(top["VCM"], band_top + 1.0, band_top + 1.0 + BAND)
-    via_stack(top_cell, vcm, "met3", "met4")
-    for index in top["VCM"]:
-        via_stack(top_cell, span([index], high[1], vcm[1]), "met1", "met4")
+    # ------------------------------------------------------------------ bank outline
+    # The bank sets the cell's width, and the pins sit at its outer edges.
+    pitch = CCM_SIZE + CCM_GAP
+    bank_width = CCM_COLUMNS * pitch - CCM_GAP
+    bank_x0 = (column(0)[0] + column(last)[1]) / 2 - bank_width / 2
+    bank_x1 = bank_x0 + bank_width
+    left, right = bank_x0 - STRIP_CLEAR - STRIP_WIDTH, bank_x1 + STRIP_CLEAR + STRIP_WIDTH
 
-    # ------------------------------------------------------------------ bottom side
-    ct = span(bottom["CT"], low[1], low[3])
+    # ------------------------------------------------------------------ top runs
+    def band(row, x0, x1):
+        y0 = high[1] + row * (RUN_HEIGHT + RUN_GAP)
+        return run(top_cell, (x0, y0, x1, y0 + RUN_HEIGHT))
+
+    runs = {
+        "VCM": band(0, left, right),
+        "Z1":  band(1, left, column(max(top["Z1"]))[1]),
+        "X2":  band(1, column(min(top["X2"]))[0], right),
+        "X1":  band(2, left, column(max(top["X1"]))[1]),
+        "Z2":  band(2, column(min(top["Z2"]))[0], right),
+    }
+    for net, indices in top.items():
+        for index in indices:
+            riser(top_cell, span([index], high[1], runs[net][3]), runs[net])
+
+    # ------------------------------------------------------------------ bottom runs
+    # RL2 runs over the CT strap, RL1 below it, and CT leaves under both.
+    rl2 = run(top_cell, span(bottom["RL2"], low[3] - RUN_HEIGHT, low[3]))
+    rl1 = run(top_cell, span(bottom["RL1"], rl2[1] - RUN_GAP - RUN_HEIGHT, rl2[1] - RUN_GAP))
+    for net, link in (("RL2", rl2), ("RL1", rl1)):
+        for index in bottom[net]:
+            riser(top_cell, span([index], link[1], low[3]), link)
+    ct = span(bottom["CT"], low[3] - CT_DEPTH, low[3])
     via_stack(top_cell, ct, "met1", "met3")
-    rl2 = span(bottom["RL2"], band_bottom, low[1] - 1.0)
-    via_stack(top_cell, rl2, "met2", "met3")
-    for index in bottom["RL2"]:
-        via_stack(top_cell, span([index], rl2[3], low[3]), "met1", "met3")
-    rl1 = span(bottom["RL1"], 2 * band_bottom, band_bottom - 1.0)
-    via_stack(top_cell, rl1, "met3", "met4")
-    for index in bottom["RL1"]:
-        via_stack(top_cell, span([index], rl1[3], low[3]), "met1", "met4")
-
-    # CT leaves through a met1 neck under both RL runs, then on met4 to the CCM bank
     middle = centre(ct)[0]
-    ct_stack = (middle - CT_NECK / 2, rl1[1] - 4.0, middle + CT_NECK / 2, rl1[1] - 1.0)
-    rect(top_cell, "met1", ct_stack[0], ct_stack[1], ct_stack[2], low[3])
-    via_stack(top_cell, ct_stack, "met1", "met4")
+    ct_pad = (middle - CT_NECK / 2, rl1[1] - CT_CLEAR - 3.0, middle + CT_NECK / 2, rl1[1] - CT_CLEAR)
+    via_stack(top_cell, (ct_pad[0], ct_pad[1], ct_pad[2], ct[1]), "met1", "met3")
+    via_stack(top_cell, ct_pad, "met3", "met4")
 
     # ------------------------------------------------------------------ substrate ring
-    last = len(UNIT_TOP) - 1
-    inner = (-RING_GAP, ct_stack[1] - 1.0, last * RES_PITCH + RES_WIDTH + RING_GAP, vcm[3] + 1.0)
+    inner = (-RING_GAP, ct_pad[1] - 0.5, column(last)[1] + 0.02 + RING_GAP, runs["X1"][3] + 0.5)
     ring = guard_ring(top_cell, "p", *inner)
     rect(top_cell, "psdm", *grow((inner[0] - TAP_WIDTH, inner[1] - TAP_WIDTH, inner[2] + TAP_WIDTH,
                                   inner[3] + TAP_WIDTH), IMPLANT))
@@ -403,36 +439,51 @@ def gain_network():
         rect(top_cell, "met1", head(last, side)[0], head(last, side)[1], ring["right"][2], head(last, side)[3])
 
     # ------------------------------------------------------------------ CCM bank
-    pitch = CCM_SIZE + CCM_GAP
-    bank_width = CCM_COLUMNS * pitch - CCM_GAP
-    bank_x0 = (inner[0] + inner[2]) / 2 - bank_width / 2
     bank_y1 = ring["bottom"][1] - CCM_CLEAR
+    bank_y0 = bank_y1 - (CCM_UNITS // CCM_COLUMNS) * pitch + CCM_GAP
     capacitor = mim_unit(CCM_SIZE)
     plates = [place(top_cell, capacitor, bank_x0 + (index % CCM_COLUMNS) * pitch,
                     bank_y1 - CCM_SIZE - (index // CCM_COLUMNS) * pitch) for index in range(CCM_UNITS)]
-    top_plate = rect(top_cell, "met4", min(p["top"][0] for p in plates), min(p["top"][1] for p in plates),
-                     max(p["top"][2] for p in plates), max(p["top"][3] for p in plates))
 
-    # one met4 link from CT to the top plates, where a series resistor can go
-    rect(top_cell, "met4", ct_stack[0], top_plate[3] - 1.0, ct_stack[2], ct_stack[3])
+    # one met4 link from CT to the plates, where a series resistor can go
+    rect(top_cell, "met4", ct_pad[0], bank_y1, ct_pad[2], ct_pad[3])
+
+    # Met3 and met5 are VSS. The met4 strips at both sides take met5 down
+    # to met3 clear of the CT plate, and are the VSS pins.
+    strips = []
+    for x0, x1 in ((left, left + STRIP_WIDTH), (right - STRIP_WIDTH, right)):
+        strip = (x0, bank_y0 - CCM_GAP / 2, x1, bank_y1 + CCM_GAP / 2)
+        via_stack(top_cell, strip, "met3", "met4")
+        name, size, space, enclosure = CUT["met4"]
+        cuts(top_cell, name, size, space, *grow(strip, -enclosure))
+        strips.append(strip)
+    rect(top_cell, "met3", left, strips[0][1], right, strips[0][3])
+    rect(top_cell, "met5", left, strips[0][1], right, strips[0][3])
 
     # bottom plate up to the ring
-    bottom_plate = rect(top_cell, "met3", min(p["bottom"][0] for p in plates), plates[0]["bottom"][3] - 1.0,
-                        max(p["bottom"][2] for p in plates), ring["bottom"][1] - 0.5)
+    bottom_plate = rect(top_cell, "met3", bank_x0 - CCM_GAP / 2, bank_y1, bank_x1 + CCM_GAP / 2,
+                        ring["bottom"][1] - 0.5)
     tie = rect(top_cell, "met1", inner[0], bottom_plate[3] - 2.0, inner[2], ring["bottom"][3])
     via_stack(top_cell, (tie[0], tie[1], tie[2], bottom_plate[3]), "met1", "met3")
 
-    # ------------------------------------------------------------------ labels
-    for net in ("Z1", "Z2"):
-        label(top_cell, "met1", net, *centre(head(top[net][0], "top")))
-    label(top_cell, "met1", "X2", *centre(x2))
-    label(top_cell, "met2", "X1", *centre(x1))
-    label(top_cell, "met3", "VCM", *centre(vcm))
-    label(top_cell, "met1", "VSS", *centre(ring["left"]))
-    label(top_cell, "met1", "CT", *centre(ct))
-    label(top_cell, "met2", "RL2", *centre(rl2))
-    label(top_cell, "met3", "RL1", *centre(rl1))
-    return top_cell
+    # ------------------------------------------------------------------ pins
+    def edge(net, side):
+        x0 = left if side == "left" else right - PIN_LENGTH
+        return ("met4", (x0, runs[net][1], x0 + PIN_LENGTH, runs[net][3]))
+
+    pins = {
+        "X1":        edge("X1", "left"),
+        "Z1":        edge("Z1", "left"),
+        "VCM_left":  edge("VCM", "left"),
+        "VSS_left":  ("met4", strips[0]),
+        "X2":        edge("X2", "right"),
+        "Z2":        edge("Z2", "right"),
+        "VCM_right": edge("VCM", "right"),
+        "VSS_right": ("met4", strips[1]),
+    }
+    for name, (layer, box) in pins.items():
+        label(top_cell, layer, name.split("_")[0], *centre(box))
+    return top_cell, pins
 
 
 def primitives():
@@ -475,9 +526,8 @@ def main():
     parser.add_argument("--out", type=Path, default=Path("build/gds"))
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
-    for build in (gain_network, primitives):
+    for top_cell in (gain_network()[0], primitives()):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        top_cell = build()
         library.add(top_cell, *top_cell.dependencies(True))
         path = arguments.out / f"{top_cell.name}.gds"
         library.write_gds(path)

@@ -59,11 +59,4 @@ XRL1B RL1 VCM  VSS sky130_fd_pr__res_high_po w=5.73 l=9.31
 XRL2A Z2  RL2  VSS sky130_fd_pr__res_high_po w=5.73 l=9.31
 XRL2B RL2 VCM  VSS sky130_fd_pr__res_high_po w=5.73 l=9.31
 
-* wire estimates
-cwx1  X1  VSS  30f
-cwx2  X2  VSS  30f
-cwz1  Z1  VSS  40f
-cwz2  Z2  VSS  40f
-cwct  CT  VSS  10f
-
 .ends gain_network
