@@ -3,7 +3,6 @@
 * ac.sp  small-signal gain at 11 input common-mode points
 * ----------------------------------------------------------------------------
 
-.include spice/amplifier_core.spice
 .include spice/kahconveyamp_analog.spice
 .include bench/common/analog_normal.sp
 

@@ -3,7 +3,6 @@
 * cmrr.sp  differential and common-mode AC runs of one sample
 * ----------------------------------------------------------------------------
 
-.include spice/amplifier_core.spice
 .include spice/kahconveyamp_analog.spice
 .include bench/common/analog_normal.sp
 

@@ -3,7 +3,6 @@
 * function.sp  whole circuit with its logic, gain of a 1 MHz tone
 * ----------------------------------------------------------------------------
 
-.include spice/amplifier_core.spice
 .include spice/kahconveyamp_analog.spice
 .include spice/kahconveyamp.spice
 .include bench/common/whole_circuit.sp

@@ -3,7 +3,6 @@
 * noise.sp  .noise with a noiseless 200 Ohm source
 * ----------------------------------------------------------------------------
 
-.include spice/amplifier_core.spice
 .include spice/kahconveyamp_analog.spice
 .include bench/common/analog_normal.sp
 

@@ -3,7 +3,6 @@
 * offset.sp  whole circuit with its logic, TEST = 01
 * ----------------------------------------------------------------------------
 
-.include spice/amplifier_core.spice
 .include spice/kahconveyamp_analog.spice
 .include spice/kahconveyamp.spice
 .include bench/common/whole_circuit.sp

@@ -6,7 +6,12 @@
 * kahconveyamp_analog, with a probe pair between each X and its XS. Each
 * probe is a series voltage source and a shunt current source at the X side,
 * so every load stays on the loop. EN has its own source, so the supplies
-* are written out here.
+* are written out here. X and XS are one net in the drawn core, so the
+* loop is opened in the schematic blocks, which carry the drawn core's
+* wiring as the loads listed below.
+
+.include spice/conveyor.spice
+.include spice/gain_network.spice
 
 .param vicm=0.85
 .csparam handover={vcm}

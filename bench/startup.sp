@@ -5,7 +5,6 @@
 * The clock is stopped and TEST asks for the bus mode throughout, so the
 * selects show whether the power-on reset put the logic in normal mode.
 
-.include spice/amplifier_core.spice
 .include spice/kahconveyamp_analog.spice
 .include spice/kahconveyamp.spice
 .model test_control_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_control"]

@@ -3,7 +3,6 @@
 * supply.sp  whole circuit with its logic, clock running, no signal
 * ----------------------------------------------------------------------------
 
-.include spice/amplifier_core.spice
 .include spice/kahconveyamp_analog.spice
 .include spice/kahconveyamp.spice
 .include bench/common/whole_circuit.sp

@@ -3,7 +3,6 @@
 * thd.sp  transient record for the spectrum post
 * ----------------------------------------------------------------------------
 
-.include spice/amplifier_core.spice
 .include spice/kahconveyamp_analog.spice
 .include bench/common/analog_normal.sp
 
@@ -29,44 +28,7 @@ let stop = settle + 8 / ftone
 let step = 1 / (9 * 24 * ftone)
 
 save outp outn xdut.x1 xdut.x2
-foreach side 1 2
-  foreach device xmxp xmzp xmzpc
-    save @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]
-    save @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  end
-  foreach device xmxn xmzn xmznc
-    save @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]
-    save @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  end
-end
 tran $&step $&stop $&settle $&step
-
-* ------------------------------------------------------------------ headroom at the peaks
-* least |Vds| - |Vdsat| over the record, worst of the two conveyors
-foreach device xmxp xmzp xmzpc
-  let least = 10
-  foreach side 1 2
-    let drain = @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]
-    let edge = @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-    let margin = minimum(abs(drain) - abs(edge))
-    if margin < least
-      let least = margin
-    end
-  end
-  echo "headroom_{$device}_v = $&least"
-end
-foreach device xmxn xmzn xmznc
-  let least = 10
-  foreach side 1 2
-    let drain = @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]
-    let edge = @m.xdut.xcore.xc{$side}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let margin = minimum(abs(drain) - abs(edge))
-    if margin < least
-      let least = margin
-    end
-  end
-  echo "headroom_{$device}_v = $&least"
-end
 
 * ------------------------------------------------------------------ records for the post
 linearize v(outp) v(outn) v(xdut.x1) v(xdut.x2)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import functools
 import math
 from pathlib import Path
 
@@ -80,18 +81,32 @@ RES_HEAD     = 2.08     # contact slots 2.0 plus 0.08 of poly
 RES_GAP      = 0.48
 RES_PITCH    = RES_WIDTH + RES_GAP
 RING_GAP     = 0.48     # resistor poly to the substrate ring
-BAND         = 7.0      # runs beyond the resistor heads
-CT_NECK      = 4.0
 
 # top and bottom terminal of each unit, left to right
 UNIT_TOP     = ["VSS", "Z1",  "VCM", "X1", "X2", "X2", "X1", "Z2",  "VCM", "VSS"]
 UNIT_BOTTOM  = ["VSS", "RL1", "RL2", "CT", "CT", "CT", "CT", "RL2", "RL1", "VSS"]
+
+# Runs are met4 under met5, risers met1 to met3, so that a riser passes
+# under any run. Met5 sits inside the met4 of a run, so that neighbouring
+# runs keep the met5 spacing of 1.6.
+RUN_HEIGHT   = 8.0
+RUN_GAP      = 0.6
+RUN_INSET    = 0.6
+PIN_LENGTH   = 4.0
+CT_DEPTH     = 4.0      # CT strap below the bottom heads
+CT_NECK      = 8.0
+CT_CLEAR     = 1.3      # CT met4 to other met4 (cap2m.2b 1.2)
 
 CCM_UNITS    = 16
 CCM_COLUMNS  = 4
 CCM_SIZE     = 35.0
 CCM_GAP      = 1.5
 CCM_CLEAR    = 4.0      # substrate ring to the bank
+CCM_VIA4     = 0.4      # capm2 around via4
+STRIP_CLEAR  = 2.0      # capm to the VSS met4 strips
+STRIP_WIDTH  = 5.0
+
+LAYER["capm2"] = (97, 44)
 
 # ----------------------------------------------------------------------------
 # Shapes
@@ -263,11 +278,13 @@ def junctions(width, length, fingers):
     return drains * area, sources * area, drains * perimeter, sources * perimeter
 
 
+@functools.cache
 def mos(kind, width, length, fingers):
     cell = gdstk.Cell(f"{kind}_w{dimension(width)}_l{dimension(length)}_f{fingers}")
     return cell, draw_mos(cell, kind, width, length, fingers)
 
 
+@functools.cache
 def pmos_own_well(kind, width, length, fingers):
     cell = gdstk.Cell(f"{kind}_w{dimension(width)}_l{dimension(length)}_f{fingers}_own_well")
     pins = draw_mos(cell, kind, width, length, fingers)
@@ -278,6 +295,7 @@ def pmos_own_well(kind, width, length, fingers):
     return cell, pins
 
 
+@functools.cache
 def nmos_isolated(kind, width, length, fingers, clearance=0.5):
     cell = gdstk.Cell(f"{kind}_w{dimension(width)}_l{dimension(length)}_f{fingers}_isolated")
     pins = draw_mos(cell, kind, width, length, fingers)
@@ -311,6 +329,7 @@ def place(parent, device, x, y):
 # ----------------------------------------------------------------------------
 
 
+@functools.cache
 def resistor_unit(length=RES_LENGTH):
     # rpm and psdm reach half the array gap, so that neighbours merge
     cell = gdstk.Cell(f"res_high_po_w{dimension(RES_WIDTH)}_l{dimension(length)}")
@@ -333,14 +352,35 @@ def resistor_unit(length=RES_LENGTH):
     return cell, pins
 
 
+@functools.cache
 def mim_unit(size=CCM_SIZE):
-    # bottom plate reaches half the bank gap, so that neighbours merge
-    cell = gdstk.Cell(f"cap_mim_m3_1_w{dimension(size)}")
+    # An m3_2 unit is stacked over each m3_1 unit. Met4 is CT, the top plate
+    # of the lower unit and the bottom plate of the upper one. Plates reach
+    # half the bank gap, so that neighbours merge.
+    cell = gdstk.Cell(f"cap_mim_m3_1_m3_2_w{dimension(size)}")
     capm = rect(cell, "capm", 0, 0, size, size)
     bottom = rect(cell, "met3", *grow(capm, CCM_GAP / 2))
     cuts(cell, "via3", 0.2, 0.2, *grow(capm, -0.3))
-    top = rect(cell, "met4", *grow(capm, -0.195))
-    return cell, {"top": top, "bottom": bottom}
+    middle = rect(cell, "met4", *grow(capm, CCM_GAP / 2))
+    capm2 = rect(cell, "capm2", 0, 0, size, size)
+    name, cut, space, _ = CUT["met4"]
+    cuts(cell, name, cut, space, *grow(capm2, -CCM_VIA4))
+    top = rect(cell, "met5", *grow(capm2, CCM_GAP / 2))
+    return cell, {"bottom": bottom, "middle": middle, "top": top}
+
+
+def run(cell, box):
+    rect(cell, "met4", *box)
+    plate = rect(cell, "met5", *grow(box, -RUN_INSET))
+    name, size, space, enclosure = CUT["met4"]
+    cuts(cell, name, size, space, *grow(plate, -enclosure))
+    return box
+
+
+def riser(cell, box, into):
+    # met1 to met3 over the unit's column, met4 only where it meets its run
+    via_stack(cell, box, "met1", "met3")
+    via_stack(cell, (box[0], max(box[1], into[1]), box[2], min(box[3], into[3])), "met3", "met4")
 
 
 # ----------------------------------------------------------------------------
@@ -361,9 +401,8 @@ def gain_network():
     top_cell = gdstk.Cell("gain_network")
     unit = resistor_unit(RES_LENGTH)
     heads = [place(top_cell, unit, index * RES_PITCH, 0) for index in range(len(UNIT_TOP))]
-    height = 2 * RES_HEAD + RES_LENGTH
     high, low = heads[0]["top"], heads[0]["bottom"]
-    band_top, band_bottom = height + BAND, -BAND
+    last = len(UNIT_TOP) - 1
 
     def span(indices, y0, y1):
         return (column(min(indices))[0], y0, column(max(indices))[1], y1)
@@ -374,43 +413,46 @@ def gain_network():
     top = {net: units(UNIT_TOP, net) for net in ("Z1", "Z2", "X1", "X2", "VCM")}
     bottom = {net: units(UNIT_BOTTOM, net) for net in ("CT", "RL1", "RL2")}
 
-    # ------------------------------------------------------------------ top side
-    # Risers and bridges stack met1 to met3 over the heads, and the runs sit
-    # beyond them, so that no two nets overlap.
-    for net in ("Z1", "Z2"):
-        rect(top_cell, "met1", *span(top[net], high[1], band_top))
-    x2 = span(top["X2"], high[1], high[3])
-    via_stack(top_cell, x2, "met1", "met3")
-    x1 = span(top["X1"], high[3] + 1.0, band_top)
-    via_stack(top_cell, x1, "met2", "met3")
-    for index in top["X1"]:
-        via_stack(top_cell, span([index], high[1], x1[1]), "met1", "met3")
-    vcm = span(top["VCM"], band_top + 1.0, band_top + 1.0 + BAND)
-    via_stack(top_cell, vcm, "met3", "met4")
-    for index in top["VCM"]:
-        via_stack(top_cell, span([index], high[1], vcm[1]), "met1", "met4")
+    # ------------------------------------------------------------------ bank outline
+    # The bank sets the cell's width, and the pins sit at its outer edges.
+    pitch = CCM_SIZE + CCM_GAP
+    bank_width = CCM_COLUMNS * pitch - CCM_GAP
+    bank_x0 = (column(0)[0] + column(last)[1]) / 2 - bank_width / 2
+    bank_x1 = bank_x0 + bank_width
+    left, right = bank_x0 - STRIP_CLEAR - STRIP_WIDTH, bank_x1 + STRIP_CLEAR + STRIP_WIDTH
 
-    # ------------------------------------------------------------------ bottom side
-    ct = span(bottom["CT"], low[1], low[3])
+    # ------------------------------------------------------------------ top runs
+    def band(row, x0, x1):
+        y0 = high[1] + row * (RUN_HEIGHT + RUN_GAP)
+        return run(top_cell, (x0, y0, x1, y0 + RUN_HEIGHT))
+
+    runs = {
+        "VCM": band(0, left, right),
+        "Z1":  band(1, left, column(max(top["Z1"]))[1]),
+        "X2":  band(1, column(min(top["X2"]))[0], right),
+        "X1":  band(2, left, column(max(top["X1"]))[1]),
+        "Z2":  band(2, column(min(top["Z2"]))[0], right),
+    }
+    for net, indices in top.items():
+        for index in indices:
+            riser(top_cell, span([index], high[1], runs[net][3]), runs[net])
+
+    # ------------------------------------------------------------------ bottom runs
+    # RL2 runs over the CT strap, RL1 below it, and CT leaves under both.
+    rl2 = run(top_cell, span(bottom["RL2"], low[3] - RUN_HEIGHT, low[3]))
+    rl1 = run(top_cell, span(bottom["RL1"], rl2[1] - RUN_GAP - RUN_HEIGHT, rl2[1] - RUN_GAP))
+    for net, link in (("RL2", rl2), ("RL1", rl1)):
+        for index in bottom[net]:
+            riser(top_cell, span([index], link[1], low[3]), link)
+    ct = span(bottom["CT"], low[3] - CT_DEPTH, low[3])
     via_stack(top_cell, ct, "met1", "met3")
-    rl2 = span(bottom["RL2"], band_bottom, low[1] - 1.0)
-    via_stack(top_cell, rl2, "met2", "met3")
-    for index in bottom["RL2"]:
-        via_stack(top_cell, span([index], rl2[3], low[3]), "met1", "met3")
-    rl1 = span(bottom["RL1"], 2 * band_bottom, band_bottom - 1.0)
-    via_stack(top_cell, rl1, "met3", "met4")
-    for index in bottom["RL1"]:
-        via_stack(top_cell, span([index], rl1[3], low[3]), "met1", "met4")
-
-    # CT leaves through a met1 neck under both RL runs, then on met4 to the CCM bank
     middle = centre(ct)[0]
-    ct_stack = (middle - CT_NECK / 2, rl1[1] - 4.0, middle + CT_NECK / 2, rl1[1] - 1.0)
-    rect(top_cell, "met1", ct_stack[0], ct_stack[1], ct_stack[2], low[3])
-    via_stack(top_cell, ct_stack, "met1", "met4")
+    ct_pad = (middle - CT_NECK / 2, rl1[1] - CT_CLEAR - 3.0, middle + CT_NECK / 2, rl1[1] - CT_CLEAR)
+    via_stack(top_cell, (ct_pad[0], ct_pad[1], ct_pad[2], ct[1]), "met1", "met3")
+    via_stack(top_cell, ct_pad, "met3", "met4")
 
     # ------------------------------------------------------------------ substrate ring
-    last = len(UNIT_TOP) - 1
-    inner = (-RING_GAP, ct_stack[1] - 1.0, last * RES_PITCH + RES_WIDTH + RING_GAP, vcm[3] + 1.0)
+    inner = (-RING_GAP, ct_pad[1] - 0.5, column(last)[1] + 0.02 + RING_GAP, runs["X1"][3] + 0.5)
     ring = guard_ring(top_cell, "p", *inner)
     rect(top_cell, "psdm", *grow((inner[0] - TAP_WIDTH, inner[1] - TAP_WIDTH, inner[2] + TAP_WIDTH,
                                   inner[3] + TAP_WIDTH), IMPLANT))
@@ -420,36 +462,51 @@ def gain_network():
         rect(top_cell, "met1", head(last, side)[0], head(last, side)[1], ring["right"][2], head(last, side)[3])
 
     # ------------------------------------------------------------------ CCM bank
-    pitch = CCM_SIZE + CCM_GAP
-    bank_width = CCM_COLUMNS * pitch - CCM_GAP
-    bank_x0 = (inner[0] + inner[2]) / 2 - bank_width / 2
     bank_y1 = ring["bottom"][1] - CCM_CLEAR
+    bank_y0 = bank_y1 - (CCM_UNITS // CCM_COLUMNS) * pitch + CCM_GAP
     capacitor = mim_unit(CCM_SIZE)
     plates = [place(top_cell, capacitor, bank_x0 + (index % CCM_COLUMNS) * pitch,
                     bank_y1 - CCM_SIZE - (index // CCM_COLUMNS) * pitch) for index in range(CCM_UNITS)]
-    top_plate = rect(top_cell, "met4", min(p["top"][0] for p in plates), min(p["top"][1] for p in plates),
-                     max(p["top"][2] for p in plates), max(p["top"][3] for p in plates))
 
-    # one met4 link from CT to the top plates, where a series resistor can go
-    rect(top_cell, "met4", ct_stack[0], top_plate[3] - 1.0, ct_stack[2], ct_stack[3])
+    # one met4 link from CT to the plates, where a series resistor can go
+    rect(top_cell, "met4", ct_pad[0], bank_y1, ct_pad[2], ct_pad[3])
+
+    # Met3 and met5 are VSS. The met4 strips at both sides take met5 down
+    # to met3 clear of the CT plate, and are the VSS pins.
+    strips = []
+    for x0, x1 in ((left, left + STRIP_WIDTH), (right - STRIP_WIDTH, right)):
+        strip = (x0, bank_y0 - CCM_GAP / 2, x1, bank_y1 + CCM_GAP / 2)
+        via_stack(top_cell, strip, "met3", "met4")
+        name, size, space, enclosure = CUT["met4"]
+        cuts(top_cell, name, size, space, *grow(strip, -enclosure))
+        strips.append(strip)
+    rect(top_cell, "met3", left, strips[0][1], right, strips[0][3])
+    rect(top_cell, "met5", left, strips[0][1], right, strips[0][3])
 
     # bottom plate up to the ring
-    bottom_plate = rect(top_cell, "met3", min(p["bottom"][0] for p in plates), plates[0]["bottom"][3] - 1.0,
-                        max(p["bottom"][2] for p in plates), ring["bottom"][1] - 0.5)
+    bottom_plate = rect(top_cell, "met3", bank_x0 - CCM_GAP / 2, bank_y1, bank_x1 + CCM_GAP / 2,
+                        ring["bottom"][1] - 0.5)
     tie = rect(top_cell, "met1", inner[0], bottom_plate[3] - 2.0, inner[2], ring["bottom"][3])
     via_stack(top_cell, (tie[0], tie[1], tie[2], bottom_plate[3]), "met1", "met3")
 
-    # ------------------------------------------------------------------ labels
-    for net in ("Z1", "Z2"):
-        label(top_cell, "met1", net, *centre(head(top[net][0], "top")))
-    label(top_cell, "met1", "X2", *centre(x2))
-    label(top_cell, "met2", "X1", *centre(x1))
-    label(top_cell, "met3", "VCM", *centre(vcm))
-    label(top_cell, "met1", "VSS", *centre(ring["left"]))
-    label(top_cell, "met1", "CT", *centre(ct))
-    label(top_cell, "met2", "RL2", *centre(rl2))
-    label(top_cell, "met3", "RL1", *centre(rl1))
-    return top_cell
+    # ------------------------------------------------------------------ pins
+    def edge(net, side):
+        x0 = left if side == "left" else right - PIN_LENGTH
+        return ("met4", (x0, runs[net][1], x0 + PIN_LENGTH, runs[net][3]))
+
+    pins = {
+        "X1":        edge("X1", "left"),
+        "Z1":        edge("Z1", "left"),
+        "VCM_left":  edge("VCM", "left"),
+        "VSS_left":  ("met4", strips[0]),
+        "X2":        edge("X2", "right"),
+        "Z2":        edge("Z2", "right"),
+        "VCM_right": edge("VCM", "right"),
+        "VSS_right": ("met4", strips[1]),
+    }
+    for name, (layer, box) in pins.items():
+        label(top_cell, layer, name.split("_")[0], *centre(box))
+    return top_cell, pins
 
 
 def primitives():
@@ -495,7 +552,7 @@ RISER_WIDTH  = 0.4
 RISER_PITCH  = 1.0
 TRACK_PITCH  = 1.0
 SPINE_WIDTH  = 0.8
-SPINE_PITCH  = 1.6
+SPINE_SPACE  = 1.0
 ROUTE_SPACE  = 0.3
 DEVICE_GAP   = 1.5
 GROUP_GAP    = 3.0
@@ -509,10 +566,11 @@ WIDE = {"VDD": 2.0, "VSS": 2.0, "X": 1.0, "XS": 0.5, "Z": 1.0}
 PORTS = ["Y", "XS", "X", "Z", "IB", "VCM", "VDD", "VSS"]
 
 # pin side: up into the channel above, down into the one below
-SIDE = {"source": "up", "upper": "up", "left": "up", "right": "up", "top": "up", "drain": "down",
+SIDE = {"source": "up", "upper": "up", "left": "up", "right": "up", "top": "down", "drain": "down",
         "gate": "down", "well": "down", "bottom": "down"}
 
 
+@functools.cache
 def resistor_bar(width, length):
     # res_high_po drawn along x, one contact slot at each head
     cell = gdstk.Cell(f"res_high_po_w{dimension(width)}_l{dimension(length)}")
@@ -534,19 +592,22 @@ def resistor_bar(width, length):
     return cell, pins
 
 
+@functools.cache
 def cap_device(size):
-    # The top plate leaves on met4 above the bottom plate and drops to a met2
-    # pad clear of it, and the bottom plate to a met2 strip below.
-    cell = gdstk.Cell(f"cap_mim_m3_1_w{dimension(size)}_routed")
-    unit, pins = mim_unit(size)
-    cell.add(gdstk.Reference(unit))
-    plate = pins["bottom"]
-    rect(cell, "met3", plate[0], plate[1] - 0.8, plate[2], plate[1])
-    bottom = rect(cell, "met2", plate[0] + 0.5, plate[1] - 0.7, plate[2] - 0.5, plate[1] - 0.3)
-    cuts(cell, "via2", 0.2, 0.2, bottom[0] + 0.1, bottom[1] + 0.085, bottom[2] - 0.1, bottom[3] - 0.085)
+    # Both plates leave downward on met2: the bottom plate through a strip at
+    # its lower edge, the top plate on a met4 neck over that edge to a pad
+    # clear of the plate. Nothing crosses the unit above.
+    cell = gdstk.Cell(f"cap_mim_m3_1_w{dimension(size)}")
+    capm = rect(cell, "capm", 0, 0, size, size)
+    plate = rect(cell, "met3", *grow(capm, 0.75))
+    cuts(cell, "via3", 0.2, 0.2, *grow(capm, -0.3))
+    top_plate = rect(cell, "met4", *grow(capm, -0.195))
     middle = (plate[0] + plate[2]) / 2
-    neck = rect(cell, "met4", middle - 1.0, pins["top"][3] - 1.0, middle + 1.0, plate[3] + 2.2)
-    landing = (middle - 1.0, plate[3] + 1.4, middle + 1.0, plate[3] + 2.2)
+    rect(cell, "met3", plate[0], plate[1] - 0.8, middle - 2.0, plate[1])
+    bottom = rect(cell, "met2", plate[0] + 0.5, plate[1] - 0.7, middle - 2.5, plate[1] - 0.3)
+    cuts(cell, "via2", 0.2, 0.2, bottom[0] + 0.1, bottom[1] + 0.085, bottom[2] - 0.1, bottom[3] - 0.085)
+    rect(cell, "met4", middle - 1.0, plate[1] - 3.2, middle + 1.0, top_plate[1] + 1.0)
+    landing = (middle - 1.0, plate[1] - 3.2, middle + 1.0, plate[1] - 2.4)
     rect(cell, "met3", *landing)
     cuts(cell, "via3", 0.2, 0.2, *grow(landing, -0.1))
     top = rect(cell, "met2", *landing)
@@ -554,12 +615,13 @@ def cap_device(size):
     return cell, {"top": top, "bottom": bottom}
 
 
+@functools.cache
 def mos_cell(kind, width, length, fingers, raised=()):
     name = f"{kind}_w{dimension(width)}_l{dimension(length)}_f{fingers}"
     if raised:
         name += "_split"
     cell = gdstk.Cell(name)
-    return cell, draw_mos(cell, kind, width, length, fingers, raised=tuple(raised))
+    return cell, draw_mos(cell, kind, width, length, fingers, raised=raised)
 
 
 def via(cell, cut, x, y):
@@ -607,45 +669,23 @@ class Channel:
 
 
 def conveyor_rows():
-    # (group well, [(instance, device, {pin: net})]); n wells name their body
+    # (group well, [(instance, device, {pin: net})]); n wells name their body.
+    # The signal path runs down the rows, from the output-gate nodes under
+    # the capacitors through the folds and pairs to the X and Z devices,
+    # with the bias below, so that its nets stay short.
     nch, pch = "nfet_01v8_lvt", "pfet_01v8_lvt"
     std = lambda d, s, g: {"drain": d, "source": s, "gate": g}
     split = lambda d, u, s, g: {"drain": d, "upper": u, "source": s, "gate": g}
-    xz_pattern = lambda fingers: [c for c in range(1, fingers + 1, 2) if (c // 2) % 2 == 0]
+    xz_pattern = lambda fingers: tuple(c for c in range(1, fingers + 1, 2) if (c // 2) % 2 == 0)
     rows = [
-        # tail, mirror and fold sources
-        [(("n", "VDD"), [
-            ("XMB2",  mos_cell(pch, 6.0, 1, 2),    std("vbp", "VDD", "vbp")),
-            ("XMB7",  mos_cell(pch, 6.0, 1, 2),    std("vcn", "VDD", "vbp")),
-            ("XMB11", mos_cell(pch, 6.0, 1, 2),    std("vzn", "VDD", "vbp")),
-            ("XMSN3", mos_cell(pch, 12.0, 1, 2),   std("vabn", "VDD", "vbp")),
-            ("XMPT",  mos_cell(pch, 12.0, 1, 32),  std("tp", "VDD", "vbp")),
-            ("XMPCL", mos_cell(pch, 12.0, 1, 8),   std("fl", "VDD", "cp")),
-            ("XMPD",  mos_cell(pch, 12.0, 1, 16),  std("cp", "VDD", "cp")),
-            ("XMPCR", mos_cell(pch, 12.0, 1, 8),   std("fr", "VDD", "cp")),
-            ("XMP5",  mos_cell(pch, 10.0, 1, 2),   std("fl", "VDD", "vbpf")),
-            ("XMP6",  mos_cell(pch, 10.0, 1, 2),   std("fr", "VDD", "vbpf")),
-            ("XMB4",  mos_cell(pch, 2.5, 1, 2),    std("vbpf", "VDD", "vbpf")),
-        ])],
-        # P input pair, first half of the quad, and the tail switch
-        [(("n", "tp"), [
-            ("XMP1A", mos_cell(pch, 13.0, 0.35, 9),  std("gr", "tp", "Y")),
-            ("XMP2A", mos_cell(pch, 13.0, 0.35, 9),  std("gl", "tp", "XS")),
-            ("XMSW",  mos_cell(pch, 13.0, 0.35, 18), std("sw", "tp", "VCM")),
-        ])],
-        [(("n", "tp"), [
-            ("XMP2B", mos_cell(pch, 13.0, 0.35, 9),  std("gl", "tp", "XS")),
-            ("XMP1B", mos_cell(pch, 13.0, 0.35, 9),  std("gr", "tp", "Y")),
-        ])],
-        # P output devices, X and Z interleaved, with the Z cascode
-        [(("n", "VDD"), [
-            ("XMXZP", mos_cell(pch, 14.13, 1, 62, xz_pattern(62)), split("X", "zp", "VDD", "a2")),
-            ("XMZPC", mos_cell(pch, 19.35, 0.5, 31), std("Z", "zp", "vzp")),
-            ("XMB10", mos_cell(pch, 9.675, 0.5, 2),  std("vzp", "zpr", "vzp")),
-            ("XMP7",  mos_cell(pch, 11.0, 0.5, 6),   std("a1", "fl", "vcp")),
-            ("XMP8",  mos_cell(pch, 11.0, 0.5, 6),   std("a2", "fr", "vcp")),
-            ("XMB6",  mos_cell(pch, 8.25, 0.5, 2),   std("vcp", "cpr", "vcp")),
-            ("XMSP1", mos_cell(pch, 16.305, 1, 2),   std("sp1", "VDD", "sp1")),
+        # compensation and cascode gate decoupling
+        [(("cap", ""), [
+            ("XCZP",  cap_device(22.4), {"top": "vzp", "bottom": "VDD"}),
+            ("XCDP",  cap_device(22.4), {"top": "vcp", "bottom": "VDD"}),
+            ("XCAB1", cap_device(15.8), {"top": "b1",  "bottom": "a1"}),
+            ("XCAB",  cap_device(31.6), {"top": "b2",  "bottom": "a2"}),
+            ("XCDN",  cap_device(22.4), {"top": "vcn", "bottom": "VSS"}),
+            ("XCZN",  cap_device(22.4), {"top": "vzn", "bottom": "VSS"}),
         ])],
         # floating PMOS, each in the well of its source
         [(("n", "sp1"), [("XMSP2", mos_cell(pch, 8.0, 0.5, 4), std("vabp", "sp1", "vabp"))]),
@@ -657,40 +697,41 @@ def conveyor_rows():
             ("XMFN1", nmos_isolated(nch, 3.2, 0.5, 2), {"drain": "a1", "source": "b1", "gate": "vabn", "well": "VDD"}),
             ("XMFN2", nmos_isolated(nch, 3.2, 0.5, 2), {"drain": "a2", "source": "b2", "gate": "vabn", "well": "VDD"}),
         ])],
-        # compensation and cascode gate decoupling
-        [(("cap", ""), [
-            ("XCAB",  cap_device(31.6), {"top": "b2",  "bottom": "a2"}),
-            ("XCAB1", cap_device(15.8), {"top": "b1",  "bottom": "a1"}),
-            ("XCDN",  cap_device(22.4), {"top": "vcn", "bottom": "VSS"}),
-            ("XCDP",  cap_device(22.4), {"top": "vcp", "bottom": "VDD"}),
-            ("XCZN",  cap_device(22.4), {"top": "vzn", "bottom": "VSS"}),
-            ("XCZP",  cap_device(22.4), {"top": "vzp", "bottom": "VDD"}),
+        # P output devices, X and Z interleaved, with the Z cascode
+        [(("n", "VDD"), [
+            ("XMSP1", mos_cell(pch, 16.305, 1, 2),   std("sp1", "VDD", "sp1")),
+            ("XMXZP", mos_cell(pch, 14.13, 1, 62, xz_pattern(62)), split("X", "zp", "VDD", "a2")),
+            ("XMZPC", mos_cell(pch, 19.35, 0.5, 31), std("Z", "zp", "vzp")),
+            ("XMB10", mos_cell(pch, 9.675, 0.5, 2),  std("vzp", "zpr", "vzp")),
         ])],
         # N output devices, X and Z interleaved, with the Z cascode
         [(("p", "VSS"), [
+            ("XMSN1", mos_cell(nch, 4.688, 1, 2),   std("sn1", "VSS", "sn1")),
             ("XMXZN", mos_cell(nch, 4.063, 1, 62, xz_pattern(62)), split("X", "zn", "VSS", "b2")),
             ("XMZNC", mos_cell(nch, 6.45, 0.5, 31), std("Z", "zn", "vzn")),
             ("XMB12", mos_cell(nch, 3.225, 0.5, 2), std("vzn", "znr", "vzn")),
-            ("XMN7",  mos_cell(nch, 6.4, 0.5, 2),   std("b1", "gl", "vcn")),
-            ("XMN8",  mos_cell(nch, 6.4, 0.5, 2),   std("b2", "gr", "vcn")),
-            ("XMB8",  mos_cell(nch, 1.6, 0.5, 2),   std("vcn", "cnr", "vcn")),
-            ("XMSN1", mos_cell(nch, 4.688, 1, 2),   std("sn1", "VSS", "sn1")),
         ])],
-        # tail sinks, bottom folds and bias
-        [(("p", "VSS"), [
-            ("XMB0",  mos_cell(nch, 1.75, 1, 2),  std("IB", "VSS", "IB")),
-            ("XMB1",  mos_cell(nch, 1.75, 1, 2),  std("vbp", "VSS", "IB")),
-            ("XMB3",  mos_cell(nch, 1.75, 1, 2),  std("vbpf", "VSS", "IB")),
-            ("XMB5",  mos_cell(nch, 1.75, 1, 2),  std("vcp", "VSS", "IB")),
-            ("XMB9",  mos_cell(nch, 1.75, 1, 2),  std("vzp", "VSS", "IB")),
-            ("XMSP3", mos_cell(nch, 3.5, 1, 2),   std("vabp", "VSS", "IB")),
-            ("XMND",  mos_cell(nch, 8.0, 1, 26),  std("sw", "VSS", "sw")),
-            ("XMNT",  mos_cell(nch, 8.0, 1, 26),  std("tn", "VSS", "sw")),
-            ("XMNC",  mos_cell(nch, 8.0, 1, 26),  std("cp", "VSS", "sw")),
-            ("XMN5",  mos_cell(nch, 7.0, 1, 2),   std("gl", "VSS", "b1")),
-            ("XMN6",  mos_cell(nch, 7.0, 1, 2),   std("gr", "VSS", "b1")),
-            ("XMB14", mos_cell(nch, 12.5, 1, 16), std("znr", "VSS", "znr")),
-            ("XMB15", mos_cell(nch, 12.5, 1, 16), std("cnr", "VSS", "cnr")),
+        # P folds, tail and current return
+        [(("n", "VDD"), [
+            ("XMB6",  mos_cell(pch, 8.25, 0.5, 2),   std("vcp", "cpr", "vcp")),
+            ("XMP7",  mos_cell(pch, 11.0, 0.5, 6),   std("a1", "fl", "vcp")),
+            ("XMP8",  mos_cell(pch, 11.0, 0.5, 6),   std("a2", "fr", "vcp")),
+            ("XMP5",  mos_cell(pch, 10.0, 1, 2),     std("fl", "VDD", "vbpf")),
+            ("XMP6",  mos_cell(pch, 10.0, 1, 2),     std("fr", "VDD", "vbpf")),
+            ("XMPCL", mos_cell(pch, 12.0, 1, 8),     std("fl", "VDD", "cp")),
+            ("XMPD",  mos_cell(pch, 12.0, 1, 16),    std("cp", "VDD", "cp")),
+            ("XMPCR", mos_cell(pch, 12.0, 1, 8),     std("fr", "VDD", "cp")),
+            ("XMPT",  mos_cell(pch, 12.0, 1, 32),    std("tp", "VDD", "vbp")),
+        ])],
+        # P input pair quad and the tail switch
+        [(("n", "tp"), [
+            ("XMP1A", mos_cell(pch, 13.0, 0.35, 9),  std("gr", "tp", "Y")),
+            ("XMP2A", mos_cell(pch, 13.0, 0.35, 9),  std("gl", "tp", "XS")),
+            ("XMSW",  mos_cell(pch, 13.0, 0.35, 18), std("sw", "tp", "VCM")),
+        ])],
+        [(("n", "tp"), [
+            ("XMP2B", mos_cell(pch, 13.0, 0.35, 9),  std("gl", "tp", "XS")),
+            ("XMP1B", mos_cell(pch, 13.0, 0.35, 9),  std("gr", "tp", "Y")),
         ])],
         # N input pair quad
         [(("p", "VSS"), [
@@ -700,6 +741,35 @@ def conveyor_rows():
         [(("p", "VSS"), [
             ("XMN2B", mos_cell(nch, 5.0, 0.5, 4), std("fl", "tn", "XS")),
             ("XMN1B", mos_cell(nch, 5.0, 0.5, 4), std("fr", "tn", "Y")),
+        ])],
+        # N folds and the tail sinks
+        [(("p", "VSS"), [
+            ("XMB8",  mos_cell(nch, 1.6, 0.5, 2),   std("vcn", "cnr", "vcn")),
+            ("XMN7",  mos_cell(nch, 6.4, 0.5, 2),   std("b1", "gl", "vcn")),
+            ("XMN8",  mos_cell(nch, 6.4, 0.5, 2),   std("b2", "gr", "vcn")),
+            ("XMN5",  mos_cell(nch, 7.0, 1, 2),     std("gl", "VSS", "b1")),
+            ("XMN6",  mos_cell(nch, 7.0, 1, 2),     std("gr", "VSS", "b1")),
+            ("XMNT",  mos_cell(nch, 8.0, 1, 26),    std("tn", "VSS", "sw")),
+            ("XMND",  mos_cell(nch, 8.0, 1, 26),    std("sw", "VSS", "sw")),
+            ("XMNC",  mos_cell(nch, 8.0, 1, 26),    std("cp", "VSS", "sw")),
+        ])],
+        # bias
+        [(("n", "VDD"), [
+            ("XMB2",  mos_cell(pch, 6.0, 1, 2),    std("vbp", "VDD", "vbp")),
+            ("XMB7",  mos_cell(pch, 6.0, 1, 2),    std("vcn", "VDD", "vbp")),
+            ("XMB11", mos_cell(pch, 6.0, 1, 2),    std("vzn", "VDD", "vbp")),
+            ("XMSN3", mos_cell(pch, 12.0, 1, 2),   std("vabn", "VDD", "vbp")),
+            ("XMB4",  mos_cell(pch, 2.5, 1, 2),    std("vbpf", "VDD", "vbpf")),
+        ])],
+        [(("p", "VSS"), [
+            ("XMB0",  mos_cell(nch, 1.75, 1, 2),  std("IB", "VSS", "IB")),
+            ("XMB1",  mos_cell(nch, 1.75, 1, 2),  std("vbp", "VSS", "IB")),
+            ("XMB3",  mos_cell(nch, 1.75, 1, 2),  std("vbpf", "VSS", "IB")),
+            ("XMB5",  mos_cell(nch, 1.75, 1, 2),  std("vcp", "VSS", "IB")),
+            ("XMB9",  mos_cell(nch, 1.75, 1, 2),  std("vzp", "VSS", "IB")),
+            ("XMSP3", mos_cell(nch, 3.5, 1, 2),   std("vabp", "VSS", "IB")),
+            ("XMB14", mos_cell(nch, 12.5, 1, 16), std("znr", "VSS", "znr")),
+            ("XMB15", mos_cell(nch, 12.5, 1, 16), std("cnr", "VSS", "cnr")),
         ])],
         # bias resistors
         [(("p", "VSS"), [
@@ -712,8 +782,6 @@ def conveyor_rows():
         ])],
     ]
     return rows
-
-
 
 
 def free_slot(taken, x0, x1, y0, y1, net, width):
@@ -840,37 +908,55 @@ def conveyor():
 
     # ------------------------------------------------------------------ spines
     # A net that meets in more than one channel, or leaves the cell, gets a
-    # met4 spine right of the rows, and its tracks run out to it.
+    # met4 spine over the rows, placed as near the middle of its risers as
+    # the other spines allow, so that its tracks stay short. Ports run down
+    # to the lower edge, and no spine crosses the capacitor row.
     used = {}
     for (channel, net) in reach:
         used.setdefault(net, []).append(channel)
-    spined = [net for net in sorted(used, key=lambda n: (n not in PORTS, PORTS.index(n) if n in PORTS else 0, n))
-              if len(used[net]) > 1 or net in PORTS]
-    spine_x, x = {}, width + 3.0
-    for net in reversed(spined):
+    spined = [net for net in used if len(used[net]) > 1 or net in PORTS]
+    bottom_y = channels[-1].bottom - 1.5 - TAP_WIDTH - 2.0
+    extent = {}
+    for net in spined:
+        ys = [y for channel in used[net] for y in channels[channel].track[net]]
+        extent[net] = (bottom_y if net in PORTS else min(ys), max(ys))
+    spine_x, placed_spines = {}, []
+    for net in sorted(spined, key=lambda n: extent[n][0] - extent[n][1]):
         half = max(SPINE_WIDTH, WIDE.get(net, 0.5)) / 2
-        spine_x[net] = x + half
-        x += 2 * half + SPINE_PITCH - SPINE_WIDTH
-    field_right = x
+        middles = sorted((low + high) / 2 for (channel, name), (low, high) in reach.items() if name == net)
+        wanted_x = middles[len(middles) // 2]
+        y0, y1 = extent[net]
+        for step in range(4000):
+            x = snap(wanted_x + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
+            if x - half < 0.5 or x + half > width - 0.5:
+                continue
+            if all(x + half + SPINE_SPACE <= other_x0 or other_x1 + SPINE_SPACE <= x - half
+                   or y1 + 1.0 <= other_y0 or other_y1 + 1.0 <= y0
+                   for other_x0, other_y0, other_x1, other_y1 in placed_spines):
+                break
+        else:
+            raise ValueError(f"no room for the {net} spine")
+        spine_x[net] = x
+        placed_spines.append((x - half, y0, x + half, y1))
 
     for (channel, net), (low_x, high_x) in reach.items():
         track = channels[channel].track[net]
-        right = spine_x.get(net, high_x) + 0.3
-        rect(cell, "met3", low_x - 0.3, track[0], max(right, high_x + 0.3), track[1])
+        x0, x1 = low_x - 0.3, high_x + 0.3
         if net in spine_x:
+            x0, x1 = min(x0, spine_x[net] - 0.3), max(x1, spine_x[net] + 0.3)
             via(cell, "via3", spine_x[net], (track[0] + track[1]) / 2)
+        rect(cell, "met3", x0, track[0], x1, track[1])
 
     # ------------------------------------------------------------------ guard ring and spines
-    inner = (-1.5, channels[-1].bottom - 1.5, field_right + 1.0, 1.5)
+    inner = (-1.5, channels[-1].bottom - 1.5, width + 1.5, 1.5)
     ring = guard_ring(cell, "p", *inner)
     exit_y = ring["bottom"][1] - 2.0
     ports = {}
     for net, x in spine_x.items():
         half = max(SPINE_WIDTH, WIDE.get(net, 0.5)) / 2
-        ys = [y for channel in used[net] for y in channels[channel].track[net]]
-        y0 = exit_y if net in PORTS else min(ys)
-        ports[net] = rect(cell, "met4", x - half, y0, x + half, max(ys))
-        label(cell, "met4", net, x, (max(ys) + min(ys)) / 2)
+        y0, y1 = extent[net]
+        ports[net] = rect(cell, "met4", x - half, exit_y if net in PORTS else y0, x + half, y1)
+        label(cell, "met4", net, x, y1 - 0.5)
 
     # ring to VSS where its spine crosses the bottom edge
     x = spine_x["VSS"]
@@ -883,14 +969,132 @@ def conveyor():
     return cell, ports
 
 
+# ----------------------------------------------------------------------------
+# Amplifier core
+# ----------------------------------------------------------------------------
+
+BUS_WIDTH    = 2.0
+BUS_PITCH    = 3.0
+DROP_WIDTH   = 2.0
+DROP_PITCH   = 3.5
+CORE_GAP     = 12.0     # conveyor to gain network, beside the drops
+
+
+def mirrored(box, axis):
+    return (2 * axis - box[2], box[1], 2 * axis - box[0], box[3])
+
+
+def amplifier_core():
+    cell = gdstk.Cell("amplifier_core")
+    conveyor_cell, spines = conveyor()
+    network_cell, pins = gain_network()
+    (cx0, cy0), (cx1, cy1) = conveyor_cell.bounding_box()
+    (gx0, gy0), (gx1, gy1) = network_cell.bounding_box()
+
+    # ------------------------------------------------------------------ placement
+    # Conveyor 1 keeps its spines on its right, toward the array, and
+    # conveyor 2 is its mirror image on the other side.
+    drops = 5
+    side_room = CORE_GAP + drops * DROP_PITCH
+    network_x = cx1 + side_room - gx0
+    network_y = cy0 + 40.0 - gy0
+    axis = network_x + (gx0 + gx1) / 2
+    cell.add(gdstk.Reference(conveyor_cell, (0, 0)))
+    cell.add(gdstk.Reference(network_cell, (network_x, network_y)))
+    cell.add(gdstk.Reference(conveyor_cell, (2 * axis, 0), rotation=math.pi, x_reflection=True))
+
+    shift = lambda box: (box[0] + network_x, box[1] + network_y, box[2] + network_x, box[3] + network_y)
+    pin = {name: shift(box) for name, (layer, box) in pins.items()}
+    sides = {
+        "left":  {"spines": spines, "x": network_x + gx0, "sign": -1, "suffix": "1", "out": "OUTP"},
+        "right": {"spines": {net: mirrored(box, axis) for net, box in spines.items()},
+                  "x": network_x + gx1, "sign": 1, "suffix": "2", "out": "OUTN"},
+    }
+
+    # ------------------------------------------------------------------ bus under the conveyors
+    # Each net runs on met3 below the conveyors. Drops on met4 beside the
+    # array climb to its pins, which they reach on met3. X and XS land on
+    # the X pin apart, so that XS senses X at the resistor heads.
+    bus_top = min(box[1] for box in spines.values()) - 1.0
+    order = ["VDD", "VSS", "VCM", "X1", "XS1", "Z1", "X2", "XS2", "Z2"]
+    bus_y = {net: bus_top - index * BUS_PITCH for index, net in enumerate(order)}
+
+    def bus(net, x0, x1):
+        y = bus_y[net]
+        return rect(cell, "met3", min(x0, x1) - 1.0, y - BUS_WIDTH, max(x0, x1) + 1.0, y)
+
+    def down_to_bus(spine, net):
+        x = (spine[0] + spine[2]) / 2
+        half = (spine[2] - spine[0]) / 2
+        rect(cell, "met4", x - half, bus_y[net] - BUS_WIDTH, x + half, spine[1] + 0.5)
+        via(cell, "via3", x, bus_y[net] - BUS_WIDTH / 2)
+        return x
+
+    def drop(net, x, pin_box, part, plated=False):
+        # met4 from the bus up beside the array, then met3 into the pin
+        y0, y1 = pin_box[1], pin_box[3]
+        if part == "upper":
+            y0 = (y0 + y1) / 2 + 0.4
+        elif part == "lower":
+            y1 = (y0 + y1) / 2 - 0.4
+        rect(cell, "met4", x - DROP_WIDTH / 2, bus_y[net] - BUS_WIDTH, x + DROP_WIDTH / 2, y1)
+        via(cell, "via3", x, bus_y[net] - BUS_WIDTH / 2)
+        near = pin_box[2] if x < pin_box[0] else pin_box[0]
+        extension = rect(cell, "met3", min(x - DROP_WIDTH / 2, near), y0, max(x + DROP_WIDTH / 2, near), y1)
+        cuts(cell, "via3", 0.2, 0.2, *grow((x - DROP_WIDTH / 2, y0, x + DROP_WIDTH / 2, y1), -0.1))
+        if not plated:
+            inside = (pin_box[0], y0, pin_box[2], y1)
+            cuts(cell, "via3", 0.2, 0.2, *grow(inside, -0.1))
+            rect(cell, "met3", *inside)
+        return extension
+
+    labels = {}
+    for name, side in sides.items():
+        s = side["spines"]
+        suffix = side["suffix"]
+        lanes = iter(side["x"] + side["sign"] * (CORE_GAP / 2 + k * DROP_PITCH) for k in range(drops))
+        for net, target, part in (("X", "X" + suffix, "upper"), ("XS", "X" + suffix, "lower"),
+                                  ("Z", "Z" + suffix, None)):
+            key = net + suffix
+            x_spine = down_to_bus(s[net], key)
+            x_drop = next(lanes)
+            labels[key] = bus(key, x_spine, x_drop)
+            drop(key, x_drop, pin[target], part)
+        for net in ("VCM", "VSS"):
+            down_to_bus(s[net], net)
+            x_drop = next(lanes)
+            target = pin[f"{net}_{name}"]
+            if net == "VSS":
+                # the VSS strips carry met3 already, so a short tab joins them
+                middle = (target[1] + target[3]) / 2
+                target = (target[0], middle - 4.0, target[2], middle + 4.0)
+            drop(net, x_drop, target, None, plated=net == "VSS")
+        down_to_bus(s["VDD"], "VDD")
+
+    # power and VCM runs span both conveyors
+    for net in ("VDD", "VSS", "VCM"):
+        xs = [(sides[n]["spines"][net][0] + sides[n]["spines"][net][2]) / 2 for n in sides]
+        labels[net] = bus(net, min(xs), max(xs))
+
+    # ------------------------------------------------------------------ ports
+    names = {"X1": "X1", "X2": "X2", "Z1": "OUTP", "Z2": "OUTN", "VDD": "VDD", "VSS": "VSS", "VCM": "VCM"}
+    for key, port in names.items():
+        label(cell, "met3", port, *centre(labels[key]))
+    for name, side in sides.items():
+        for net in ("Y", "IB"):
+            spine = side["spines"][net]
+            patch = rect(cell, "met4", spine[0], spine[1], spine[2], spine[1] + 2.0)
+            label(cell, "met4", net + side["suffix"], *centre(patch))
+    return cell
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the core's cells as GDS.")
     parser.add_argument("--out", type=Path, default=Path("build/gds"))
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
-    for build in (gain_network, primitives, lambda: conveyor()[0]):
+    for top_cell in (gain_network()[0], primitives(), conveyor()[0], amplifier_core()):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        top_cell = build()
         library.add(top_cell, *top_cell.dependencies(True))
         path = arguments.out / f"{top_cell.name}.gds"
         library.write_gds(path)
