@@ -12,7 +12,7 @@ export PATH          := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all venv rtl tables layout test signoff function clean
+.PHONY: all venv rtl tables layout extract-rc test signoff function clean
 
 all: rtl
 
@@ -52,6 +52,13 @@ build/tables/summary.md: model/tables.py bench/tables_mos.sp bench/tables_driver
 
 layout: venv
 	$(PYTHON) layout/core.py --out build/gds
+
+# Wire resistance around the gain resistors, by hand on a drawn cell
+RC_GDS  ?= build/gds/amplifier_core.gds
+RC_CELL ?= amplifier_core
+
+extract-rc: venv
+	$(PYTHON) layout/extract_rc.py --gds $(RC_GDS) --cell $(RC_CELL)
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -87,11 +87,17 @@ UNIT_BOTTOM  = ["VSS", "RL1", "RL2", "CT", "CT", "CT", "CT", "RL2", "RL1", "VSS"
 
 # Runs are met4 under met5, risers met1 to met3, so that a riser passes
 # under any run. Met5 sits inside the met4 of a run, so that neighbouring
-# runs keep the met5 spacing of 1.6.
-RUN_HEIGHT   = 8.0
+# runs keep the met5 spacing of 1.6. Each RG half and each RL must see
+# less than 0.6 Ohm (0.1 % of the unit) of wire from its pins.
+ROW_HEIGHTS  = (8.0, 12.0, 8.0, 8.0)   # Z, VCM, X1, X2 over the top heads
 RUN_GAP      = 0.6
 RUN_INSET    = 0.6
+LINK_HEIGHT  = 14.0
+SIDE_DROP    = 30.0     # outer runs grow beside the array
+SIDE_RISE    = 8.0
+SIDE_CLEAR   = 2.0
 PIN_LENGTH   = 4.0
+HEAD_REACH   = 2.0      # cuts beyond the head strap
 CT_DEPTH     = 4.0      # CT strap below the bottom heads
 CT_NECK      = 8.0
 CT_CLEAR     = 1.3      # CT met4 to other met4 (cap2m.2b 1.2)
@@ -346,18 +352,42 @@ def mim_unit(size=CCM_SIZE):
     return cell, {"bottom": bottom, "middle": middle, "top": top}
 
 
-def run(cell, box):
-    rect(cell, "met4", *box)
+def sheets(cell, box, bottom, top):
+    for metal in METALS[METALS.index(bottom):METALS.index(top) + 1]:
+        rect(cell, metal, *box)
+
+
+def run(cell, box, taps):
+    # Cuts join the sheets only where current enters or leaves a run. Along
+    # a uniform run no current crosses between them, and Magic's resistance
+    # extraction takes a stack with cuts all along for one sheet.
+    box = rect(cell, "met4", *box)
     plate = rect(cell, "met5", *grow(box, -RUN_INSET))
     name, size, space, enclosure = CUT["met4"]
-    cuts(cell, name, size, space, *grow(plate, -enclosure))
+    for x0, x1 in taps:
+        cuts(cell, name, size, space, max(x0, plate[0]) + enclosure, plate[1] + enclosure,
+             min(x1, plate[2]) - enclosure, plate[3] - enclosure)
     return box
 
 
-def riser(cell, box, into):
-    # met1 to met3 over the unit's column, met4 only where it meets its run
-    via_stack(cell, box, "met1", "met3")
-    via_stack(cell, (box[0], max(box[1], into[1]), box[2], min(box[3], into[3])), "met3", "met4")
+def riser(cell, box, head, into):
+    # Cuts over the head strap alone cost about 0.05 Ohm a level, so they
+    # go on a little way along the riser.
+    sheets(cell, box, "met1", "met3")
+    joint = (box[0], max(box[1], into[1]), box[2], min(box[3], into[3]))
+    if box[3] > head[3]:
+        reach = (head[0], head[1], head[2], min(head[3] + HEAD_REACH, box[3]))
+    else:
+        reach = (head[0], max(head[1] - HEAD_REACH, box[1]), head[2], head[3])
+    if joint[1] <= reach[1] and joint[3] >= reach[3]:
+        via_stack(cell, reach, "met1", "met4")
+        return
+    if box[3] > head[3]:
+        reach = (reach[0], reach[1], reach[2], min(reach[3], joint[1]))
+    else:
+        reach = (reach[0], max(reach[1], joint[3]), reach[2], reach[3])
+    via_stack(cell, reach, "met1", "met3")
+    via_stack(cell, joint, "met1", "met4")
 
 
 # ----------------------------------------------------------------------------
@@ -387,6 +417,9 @@ def gain_network():
     def head(index, side):
         return heads[index][side]
 
+    def columns(indices):
+        return [column(index) for index in indices]
+
     top = {net: units(UNIT_TOP, net) for net in ("Z1", "Z2", "X1", "X2", "VCM")}
     bottom = {net: units(UNIT_BOTTOM, net) for net in ("CT", "RL1", "RL2")}
 
@@ -399,37 +432,50 @@ def gain_network():
     left, right = bank_x0 - STRIP_CLEAR - STRIP_WIDTH, bank_x1 + STRIP_CLEAR + STRIP_WIDTH
 
     # ------------------------------------------------------------------ top runs
-    def band(row, x0, x1):
-        y0 = high[1] + row * (RUN_HEIGHT + RUN_GAP)
-        return run(top_cell, (x0, y0, x1, y0 + RUN_HEIGHT))
+    # Z1 and Z2 take the row over the heads, VCM the next, then X1 and X2
+    # one row each.
+    def band(row, x0, x1, taps):
+        y0 = high[1] + sum(ROW_HEIGHTS[:row]) + row * RUN_GAP
+        return run(top_cell, (x0, y0, x1, y0 + ROW_HEIGHTS[row]), taps)
 
+    ends = [(left, left + PIN_LENGTH), (right - PIN_LENGTH, right)]
     runs = {
-        "VCM": band(0, left, right),
-        "Z1":  band(1, left, column(max(top["Z1"]))[1]),
-        "X2":  band(1, column(min(top["X2"]))[0], right),
-        "X1":  band(2, left, column(max(top["X1"]))[1]),
-        "Z2":  band(2, column(min(top["Z2"]))[0], right),
+        "Z1":  band(0, left, column(max(top["Z1"]))[1], columns(top["Z1"])),
+        "Z2":  band(0, column(min(top["Z2"]))[0], right, columns(top["Z2"])),
+        "VCM": band(1, left, right, columns(top["VCM"]) + ends),
+        "X1":  band(2, left, column(max(top["X1"]))[1], columns(top["X1"])),
+        "X2":  band(3, column(min(top["X2"]))[0], right, columns(top["X2"])),
     }
     for net, indices in top.items():
         for index in indices:
-            riser(top_cell, span([index], high[1], runs[net][3]), runs[net])
+            riser(top_cell, span([index], high[1], runs[net][3]), span([index], high[1], high[3]), runs[net])
 
     # ------------------------------------------------------------------ bottom runs
     # RL2 runs over the CT strap, RL1 below it, and CT leaves under both.
-    rl2 = run(top_cell, span(bottom["RL2"], low[3] - RUN_HEIGHT, low[3]))
-    rl1 = run(top_cell, span(bottom["RL1"], rl2[1] - RUN_GAP - RUN_HEIGHT, rl2[1] - RUN_GAP))
-    for net, link in (("RL2", rl2), ("RL1", rl1)):
-        for index in bottom[net]:
-            riser(top_cell, span([index], link[1], low[3]), link)
+    # The RL1 risers widen under the dummies, whose heads reach the ring on
+    # met1 alone.
+    rl2 = run(top_cell, span(bottom["RL2"], low[3] - LINK_HEIGHT, low[3]), columns(bottom["RL2"]))
+    aprons = [span(sorted({index, 0 if index < last / 2 else last}), 0, 0) for index in bottom["RL1"]]
+    rl1 = run(top_cell, span(range(len(UNIT_BOTTOM)), rl2[1] - RUN_GAP - LINK_HEIGHT, rl2[1] - RUN_GAP),
+              [(apron[0], apron[2]) for apron in aprons])
+    for index in bottom["RL2"]:
+        riser(top_cell, span([index], rl2[1], low[3]), span([index], low[1], low[3]), rl2)
+    for index, apron in zip(bottom["RL1"], aprons):
+        sheets(top_cell, (apron[0], rl1[1], apron[2], low[1] - 0.3), "met1", "met4")
+        via_stack(top_cell, (apron[0], rl1[1], apron[2], rl1[3]), "met1", "met4")
+        sheets(top_cell, span([index], rl1[3], low[3]), "met1", "met4")
+        via_stack(top_cell, span([index], low[1] - HEAD_REACH, low[3]), "met1", "met4")
     ct = span(bottom["CT"], low[3] - CT_DEPTH, low[3])
-    via_stack(top_cell, ct, "met1", "met3")
+    sheets(top_cell, ct, "met1", "met3")
+    for index in bottom["CT"]:
+        via_stack(top_cell, span([index], low[1], low[3]), "met1", "met3")
     middle = centre(ct)[0]
     ct_pad = (middle - CT_NECK / 2, rl1[1] - CT_CLEAR - 3.0, middle + CT_NECK / 2, rl1[1] - CT_CLEAR)
-    via_stack(top_cell, (ct_pad[0], ct_pad[1], ct_pad[2], ct[1]), "met1", "met3")
-    via_stack(top_cell, ct_pad, "met3", "met4")
+    sheets(top_cell, (ct_pad[0], ct_pad[1], ct_pad[2], ct[1]), "met1", "met3")
+    via_stack(top_cell, ct_pad, "met1", "met4")
 
     # ------------------------------------------------------------------ substrate ring
-    inner = (-RING_GAP, ct_pad[1] - 0.5, column(last)[1] + 0.02 + RING_GAP, runs["X1"][3] + 0.5)
+    inner = (-RING_GAP, ct_pad[1] - 0.5, column(last)[1] + 0.02 + RING_GAP, runs["X2"][3] + 0.5)
     ring = guard_ring(top_cell, "p", *inner)
     rect(top_cell, "psdm", *grow((inner[0] - TAP_WIDTH, inner[1] - TAP_WIDTH, inner[2] + TAP_WIDTH,
                                   inner[3] + TAP_WIDTH), IMPLANT))
@@ -438,12 +484,32 @@ def gain_network():
         rect(top_cell, "met1", ring["left"][0], head(0, side)[1], head(0, side)[2], head(0, side)[3])
         rect(top_cell, "met1", head(last, side)[0], head(last, side)[1], ring["right"][2], head(last, side)[3])
 
+    # ------------------------------------------------------------------ side runs
+    # Beside the array the outer runs grow, away from the other rows.
+    outer_left = ring["left"][0] - IMPLANT - SIDE_CLEAR
+    outer_right = ring["right"][2] + IMPLANT + SIDE_CLEAR
+    sides = {
+        "Z1": (left, runs["Z1"][1] - SIDE_DROP, outer_left, runs["Z1"][3]),
+        "Z2": (outer_right, runs["Z2"][1] - SIDE_DROP, right, runs["Z2"][3]),
+        "X1": (left, runs["X1"][1], outer_left, runs["X2"][3] + SIDE_RISE),
+        "X2": (outer_right, runs["X1"][1], right, runs["X2"][3] + SIDE_RISE),
+    }
+    pins = {}
+    for net, box in sides.items():
+        x0 = left if net in ("X1", "Z1") else right - PIN_LENGTH
+        run(top_cell, box, [(x0, x0 + PIN_LENGTH)])
+        pins[net] = ("met4", (x0, box[1], x0 + PIN_LENGTH, box[3]))
+    vcm = runs["VCM"]
+    pins["VCM_left"] = ("met4", (left, vcm[1], left + PIN_LENGTH, vcm[3]))
+    pins["VCM_right"] = ("met4", (right - PIN_LENGTH, vcm[1], right, vcm[3]))
+
     # ------------------------------------------------------------------ CCM bank
-    bank_y1 = ring["bottom"][1] - CCM_CLEAR
+    bank_y1 = min(ring["bottom"][1], sides["Z1"][1]) - CCM_CLEAR
     bank_y0 = bank_y1 - (CCM_UNITS // CCM_COLUMNS) * pitch + CCM_GAP
     capacitor = mim_unit(CCM_SIZE)
-    plates = [place(top_cell, capacitor, bank_x0 + (index % CCM_COLUMNS) * pitch,
-                    bank_y1 - CCM_SIZE - (index // CCM_COLUMNS) * pitch) for index in range(CCM_UNITS)]
+    for index in range(CCM_UNITS):
+        place(top_cell, capacitor, bank_x0 + (index % CCM_COLUMNS) * pitch,
+              bank_y1 - CCM_SIZE - (index // CCM_COLUMNS) * pitch)
 
     # one met4 link from CT to the plates, where a series resistor can go
     rect(top_cell, "met4", ct_pad[0], bank_y1, ct_pad[2], ct_pad[3])
@@ -459,6 +525,8 @@ def gain_network():
         strips.append(strip)
     rect(top_cell, "met3", left, strips[0][1], right, strips[0][3])
     rect(top_cell, "met5", left, strips[0][1], right, strips[0][3])
+    pins["VSS_left"] = ("met4", strips[0])
+    pins["VSS_right"] = ("met4", strips[1])
 
     # bottom plate up to the ring
     bottom_plate = rect(top_cell, "met3", bank_x0 - CCM_GAP / 2, bank_y1, bank_x1 + CCM_GAP / 2,
@@ -466,21 +534,7 @@ def gain_network():
     tie = rect(top_cell, "met1", inner[0], bottom_plate[3] - 2.0, inner[2], ring["bottom"][3])
     via_stack(top_cell, (tie[0], tie[1], tie[2], bottom_plate[3]), "met1", "met3")
 
-    # ------------------------------------------------------------------ pins
-    def edge(net, side):
-        x0 = left if side == "left" else right - PIN_LENGTH
-        return ("met4", (x0, runs[net][1], x0 + PIN_LENGTH, runs[net][3]))
-
-    pins = {
-        "X1":        edge("X1", "left"),
-        "Z1":        edge("Z1", "left"),
-        "VCM_left":  edge("VCM", "left"),
-        "VSS_left":  ("met4", strips[0]),
-        "X2":        edge("X2", "right"),
-        "Z2":        edge("Z2", "right"),
-        "VCM_right": edge("VCM", "right"),
-        "VSS_right": ("met4", strips[1]),
-    }
+    # ------------------------------------------------------------------ labels
     for name, (layer, box) in pins.items():
         label(top_cell, layer, name.split("_")[0], *centre(box))
     return top_cell, pins
