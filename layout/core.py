@@ -535,8 +535,12 @@ def gain_network():
     via_stack(top_cell, (tie[0], tie[1], tie[2], bottom_plate[3]), "met1", "met3")
 
     # ------------------------------------------------------------------ labels
+    # inner nets too, for benches that probe them
     for name, (layer, box) in pins.items():
         label(top_cell, layer, name.split("_")[0], *centre(box))
+    label(top_cell, "met1", "CT", *centre(ct))
+    label(top_cell, "met4", "RL1", *centre(rl1))
+    label(top_cell, "met4", "RL2", *centre(rl2))
     return top_cell, pins
 
 
