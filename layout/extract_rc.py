@@ -58,6 +58,12 @@ quit -noprompt
 # ----------------------------------------------------------------------------
 
 
+def distance(first, second):
+    (ax0, ay0), (ax1, ay1) = first.bounding_box()
+    (bx0, by0), (bx1, by1) = second.bounding_box()
+    return math.hypot((ax0 + ax1 - bx0 - bx1) / 2, (ay0 + ay1 - by0 - by1) / 2)
+
+
 def label_heads(gds, cell_name, out):
     # Markers over the straps of every resistor cell give their places in the
     # top cell, whatever the placement, and each place gets a label.
@@ -66,7 +72,7 @@ def label_heads(gds, cell_name, out):
     if cell_name not in cells:
         sys.exit(f"{gds} has no cell {cell_name}")
     top = cells[cell_name]
-    markers = []
+    markers, spacings = [], set()
     for cell in library.cells:
         if not any((p.layer, p.datatype) == BODY for p in cell.polygons):
             continue
@@ -78,6 +84,7 @@ def label_heads(gds, cell_name, out):
             marker = gdstk.rectangle(*strap.bounding_box(), layer=MARKER + side, datatype=0)
             cell.add(marker)
             markers.append((cell, marker))
+        spacings.add(distance(*straps))
     if not markers:
         sys.exit(f"{cell_name} holds no resistor unit with two met1 straps")
     placed = [top.get_polygons(layer=MARKER + side, datatype=0) for side in (0, 1)]
@@ -86,6 +93,8 @@ def label_heads(gds, cell_name, out):
 
     heads = {}
     for index, pair in enumerate(zip(*placed)):
+        if not any(abs(distance(*pair) - spacing) < 0.01 for spacing in spacings):
+            sys.exit("the head straps of the resistor units could not be paired")
         for side, polygon in zip("ab", pair):
             (x0, y0), (x1, y1) = polygon.bounding_box()
             name = f"rc_head_{index}_{side}"
@@ -300,6 +309,15 @@ def main():
     heads = label_heads(arguments.gds, arguments.cell, probe)
     nodes, edges, devices = read_network(run_magic(probe, arguments.cell, folder))
     found = find_heads(heads, nodes, edges, devices)
+
+    # Where labels crowd, Magic keeps one of them as a node, so a pin label
+    # of the top cell can go missing. The gain network's own pin label on
+    # the same net then stands in for it.
+    own = {node.rsplit(".", 1)[0] for node in nodes
+           if "." in node and node.rsplit(".", 1)[1] in ("X1", "X2", "Z1", "Z2")}
+    for role, name in nets.items():
+        if name not in nodes and len(own) == 1 and f"{min(own)}.{role}" in nodes:
+            nets[role] = f"{min(own)}.{role}"
     network = Network(nodes, edges)
     rows = paths(network, heads, found, nets)
 
