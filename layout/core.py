@@ -541,7 +541,7 @@ def gain_network():
     label(top_cell, "met1", "CT", *centre(ct))
     label(top_cell, "met4", "RL1", *centre(rl1))
     label(top_cell, "met4", "RL2", *centre(rl2))
-    return top_cell, pins
+    return top_cell, {name: (layer, tuple(snap(value) for value in box)) for name, (layer, box) in pins.items()}
 
 
 def primitives():
