@@ -12,7 +12,7 @@ export PATH          := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all venv rtl tables layout extract-rc test signoff function clean
+.PHONY: all venv rtl tables layout extract extract-rc picture test signoff function clean
 
 all: rtl
 
@@ -53,24 +53,39 @@ build/tables/summary.md: model/tables.py bench/tables_mos.sp bench/tables_driver
 layout: venv
 	$(PYTHON) layout/core.py --out build/gds
 
+# Magic writes each finger as a transistor. The joined netlist is what the
+# amplifier's configuration simulates, and its wiring loads the schematic
+# blocks of the benches that open the conveyor loop.
+CORE_CONFIG := signoff/amplifier_core.toml
+
+extract: layout
+	signoff extract $(CORE_CONFIG) amplifier_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/amplifier_core.spice build/extracted/amplifier_core_merged.spice
+	$(PYTHON) layout/wiring_loads.py build/extracted/amplifier_core_merged.spice build/extracted/core_wiring.sp
+
+# picture of the drawn core for the documents
+picture: layout
+	$(PYTHON_EXE) layout/render.py build/gds/amplifier_core.gds doc/layout.png
+
 # Wire resistance around the gain resistors, by hand on a drawn cell
 RC_GDS  ?= build/gds/amplifier_core.gds
 RC_CELL ?= amplifier_core
 
-extract-rc: venv
+extract-rc: layout
 	$(PYTHON) layout/extract_rc.py --gds $(RC_GDS) --cell $(RC_CELL)
 
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
-function: rtl venv
+function: rtl extract
 	signoff sim $(CONFIG) function --corner tt
 
-test: rtl venv
+test: rtl extract
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 clean:

@@ -3,11 +3,12 @@
 * headroom.sp  least Vds - Vdsat of the X and Z devices
 * ----------------------------------------------------------------------------
 * The device probes need the schematic names, so the core is wired here
-* from its blocks, as in amplifier_core, and the drawn core's wiring is
-* not on it. The tone and loads are those of the thd bench.
+* from its blocks, as in amplifier_core, with the drawn core's extracted
+* wiring on them. The tone and loads are those of the thd bench.
 
 .include spice/conveyor.spice
 .include spice/gain_network.spice
+.include build/extracted/core_wiring.sp
 .include bench/common/analog_supplies.sp
 .include bench/common/analog_loads.sp
 

@@ -8,10 +8,11 @@
 * so every load stays on the loop. EN has its own source, so the supplies
 * are written out here. X and XS are one net in the drawn core, so the
 * loop is opened in the schematic blocks, which carry the drawn core's
-* wiring as the loads listed below.
+* extracted wiring.
 
 .include spice/conveyor.spice
 .include spice/gain_network.spice
+.include build/extracted/core_wiring.sp
 
 .param vicm=0.85
 .csparam handover={vcm}

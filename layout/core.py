@@ -619,7 +619,7 @@ CHANNEL_EDGE = 0.8
 RISER_SPAN   = 20.0     # strap length served by one riser
 
 # wide nets: track and spine width
-WIDE = {"VDD": 2.0, "VSS": 2.0, "X": 1.0, "XS": 0.5, "Z": 1.0}
+WIDE = {"VDD": 2.0, "VSS": 2.0, "X": 0.8, "XS": 0.5, "Z": 0.8}
 
 PORTS = ["Y", "XS", "X", "Z", "IB", "VCM", "VDD", "VSS"]
 
@@ -728,9 +728,11 @@ class Channel:
 
 def conveyor_rows():
     # (group well, [(instance, device, {pin: net})]); n wells name their body.
-    # The signal path runs down the rows, from the output-gate nodes under
-    # the capacitors through the folds and pairs to the X and Z devices,
-    # with the bias below, so that its nets stay short.
+    # The rows follow the signal path downward: the output-gate nodes under
+    # their capacitors, the floating devices, the folds, the pairs between
+    # them and the X and Z devices next to the lower edge, where X, XS, Y
+    # and Z leave. The fold and mirror nodes set the loop's second poles,
+    # so their rows sit next to each other. The bias is last.
     nch, pch = "nfet_01v8_lvt", "pfet_01v8_lvt"
     std = lambda d, s, g: {"drain": d, "source": s, "gate": g}
     split = lambda d, u, s, g: {"drain": d, "upper": u, "source": s, "gate": g}
@@ -741,7 +743,9 @@ def conveyor_rows():
             ("XCZP",  cap_device(22.4), {"top": "vzp", "bottom": "VDD"}),
             ("XCDP",  cap_device(22.4), {"top": "vcp", "bottom": "VDD"}),
             ("XCAB1", cap_device(15.8), {"top": "b1",  "bottom": "a1"}),
-            ("XCAB",  cap_device(31.6), {"top": "b2",  "bottom": "a2"}),
+            ("XCAG",  cap_device(19.4), {"top": "a2",  "bottom": "VDD"}),
+            ("XCAB",  cap_device(54.8), {"top": "b2",  "bottom": "a2"}),
+            ("XCBG",  cap_device(19.4), {"top": "b2",  "bottom": "VSS"}),
             ("XCDN",  cap_device(22.4), {"top": "vcn", "bottom": "VSS"}),
             ("XCZN",  cap_device(22.4), {"top": "vzn", "bottom": "VSS"}),
         ])],
@@ -755,19 +759,16 @@ def conveyor_rows():
             ("XMFN1", nmos_isolated(nch, 3.2, 0.5, 2), {"drain": "a1", "source": "b1", "gate": "vabn", "well": "VDD"}),
             ("XMFN2", nmos_isolated(nch, 3.2, 0.5, 2), {"drain": "a2", "source": "b2", "gate": "vabn", "well": "VDD"}),
         ])],
-        # P output devices, X and Z interleaved, with the Z cascode
-        [(("n", "VDD"), [
-            ("XMSP1", mos_cell(pch, 16.305, 1, 2),   std("sp1", "VDD", "sp1")),
-            ("XMXZP", mos_cell(pch, 14.13, 1, 62, xz_pattern(62)), split("X", "zp", "VDD", "a2")),
-            ("XMZPC", mos_cell(pch, 19.35, 0.5, 31), std("Z", "zp", "vzp")),
-            ("XMB10", mos_cell(pch, 9.675, 0.5, 2),  std("vzp", "zpr", "vzp")),
-        ])],
-        # N output devices, X and Z interleaved, with the Z cascode
+        # N folds and the tail sinks
         [(("p", "VSS"), [
-            ("XMSN1", mos_cell(nch, 4.688, 1, 2),   std("sn1", "VSS", "sn1")),
-            ("XMXZN", mos_cell(nch, 4.063, 1, 62, xz_pattern(62)), split("X", "zn", "VSS", "b2")),
-            ("XMZNC", mos_cell(nch, 6.45, 0.5, 31), std("Z", "zn", "vzn")),
-            ("XMB12", mos_cell(nch, 3.225, 0.5, 2), std("vzn", "znr", "vzn")),
+            ("XMB8",  mos_cell(nch, 1.6, 0.5, 2),   std("vcn", "cnr", "vcn")),
+            ("XMN7",  mos_cell(nch, 6.4, 0.5, 2),   std("b1", "gl", "vcn")),
+            ("XMN8",  mos_cell(nch, 6.4, 0.5, 2),   std("b2", "gr", "vcn")),
+            ("XMN5",  mos_cell(nch, 7.0, 1, 2),     std("gl", "VSS", "b1")),
+            ("XMN6",  mos_cell(nch, 7.0, 1, 2),     std("gr", "VSS", "b1")),
+            ("XMNT",  mos_cell(nch, 8.0, 1, 26),    std("tn", "VSS", "sw")),
+            ("XMND",  mos_cell(nch, 8.0, 1, 26),    std("sw", "VSS", "sw")),
+            ("XMNC",  mos_cell(nch, 8.0, 1, 26),    std("cp", "VSS", "sw")),
         ])],
         # P folds, tail and current return
         [(("n", "VDD"), [
@@ -800,16 +801,19 @@ def conveyor_rows():
             ("XMN2B", mos_cell(nch, 5.0, 0.5, 4), std("fl", "tn", "XS")),
             ("XMN1B", mos_cell(nch, 5.0, 0.5, 4), std("fr", "tn", "Y")),
         ])],
-        # N folds and the tail sinks
+        # N output devices, X and Z interleaved, with the Z cascode
         [(("p", "VSS"), [
-            ("XMB8",  mos_cell(nch, 1.6, 0.5, 2),   std("vcn", "cnr", "vcn")),
-            ("XMN7",  mos_cell(nch, 6.4, 0.5, 2),   std("b1", "gl", "vcn")),
-            ("XMN8",  mos_cell(nch, 6.4, 0.5, 2),   std("b2", "gr", "vcn")),
-            ("XMN5",  mos_cell(nch, 7.0, 1, 2),     std("gl", "VSS", "b1")),
-            ("XMN6",  mos_cell(nch, 7.0, 1, 2),     std("gr", "VSS", "b1")),
-            ("XMNT",  mos_cell(nch, 8.0, 1, 26),    std("tn", "VSS", "sw")),
-            ("XMND",  mos_cell(nch, 8.0, 1, 26),    std("sw", "VSS", "sw")),
-            ("XMNC",  mos_cell(nch, 8.0, 1, 26),    std("cp", "VSS", "sw")),
+            ("XMSN1", mos_cell(nch, 4.688, 1, 2),   std("sn1", "VSS", "sn1")),
+            ("XMXZN", mos_cell(nch, 4.063, 1, 62, xz_pattern(62)), split("X", "zn", "VSS", "b2")),
+            ("XMZNC", mos_cell(nch, 6.45, 0.5, 31), std("Z", "zn", "vzn")),
+            ("XMB12", mos_cell(nch, 3.225, 0.5, 2), std("vzn", "znr", "vzn")),
+        ])],
+        # P output devices, X and Z interleaved, with the Z cascode
+        [(("n", "VDD"), [
+            ("XMSP1", mos_cell(pch, 16.305, 1, 2),   std("sp1", "VDD", "sp1")),
+            ("XMXZP", mos_cell(pch, 14.13, 1, 62, xz_pattern(62)), split("X", "zp", "VDD", "a2")),
+            ("XMZPC", mos_cell(pch, 19.35, 0.5, 31), std("Z", "zp", "vzp")),
+            ("XMB10", mos_cell(pch, 9.675, 0.5, 2),  std("vzp", "zpr", "vzp")),
         ])],
         # bias
         [(("n", "VDD"), [
@@ -1031,9 +1035,9 @@ def conveyor():
 # Amplifier core
 # ----------------------------------------------------------------------------
 
-BUS_WIDTH    = 2.0
+BUS_WIDTH    = 1.0
 BUS_PITCH    = 3.0
-DROP_WIDTH   = 2.0
+DROP_WIDTH   = 1.0
 DROP_PITCH   = 3.5
 CORE_GAP     = 12.0     # conveyor to gain network, beside the drops
 

@@ -104,8 +104,12 @@ XMZNC  Z     vzn   zn    VSS   sky130_fd_pr__nfet_01v8_lvt w=200    l=0.5  nf=31
 * The output gates are the dominant node. XCAB holds a2 and b2 together
 * above the floating devices' corner, so both X devices stay driven
 * whichever pair conducts, and XCAB1 does the same in the mirror branch.
-XCAB   b2    a2    sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* XCAG and XCBG lower the crossover by a fifth, which the drawn core's
+* wiring on the fold, mirror and X nodes needs for its phase margin.
+XCAB   b2    a2    sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
 XCAB1  b1    a1    sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCAG   a2    VDD   sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XCBG   b2    VSS   sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 * cascode gate decoupling
 XCDN   vcn   VSS   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCDP   vcp   VDD   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
