@@ -67,9 +67,11 @@ extract: layout
 picture: layout
 	$(PYTHON_EXE) layout/render.py build/gds/amplifier_core.gds doc/layout.png
 
-# Wire resistance around the gain resistors, by hand on a drawn cell
-RC_GDS  ?= build/gds/amplifier_core.gds
-RC_CELL ?= amplifier_core
+# Wire resistance around the gain resistors, by hand on a drawn cell. Magic's
+# flattened extraction of amplifier_core merges its nets, so the gain network
+# is read alone.
+RC_GDS  ?= build/gds/gain_network.gds
+RC_CELL ?= gain_network
 
 extract-rc: layout
 	$(PYTHON) layout/extract_rc.py --gds $(RC_GDS) --cell $(RC_CELL)

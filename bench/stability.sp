@@ -231,7 +231,7 @@ destroy
 * ------------------------------------------------------------------ large-signal events
 * Events (us), input CM 0.35 V unless stepped:
 *   0     EN rises with CT discharged
-*   3.5   differential step of 0.3 V on (2.4 times full scale)
+*   3.5   differential step of 0.8 V on, which rails both outputs
 *   7     differential step off
 *  10.5   input CM 0.35 to 1.35 V
 *  14     differential step on at 1.35 V
@@ -241,7 +241,7 @@ alterparam vicm = 0.35
 alterparam cmstep = 1
 alterparam tup = 10.5u
 alterparam tdown = 21u
-alterparam diff = 0.3
+alterparam diff = 0.8
 alterparam en0 = 0
 alterparam ctstart = 0
 reset

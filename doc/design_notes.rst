@@ -310,3 +310,82 @@ sits at a weak-inversion diode drop in parallel with a resistor, which falls
 at ff and 85 C, and the Z PMOS main at IB times R, which rises there. The
 crossing then gives -58.8 to -62.7 dBc in a block run (section 2 of the
 range crossings document has the crossing runs).
+
+4. Drawn core
+=============
+
+The core is drawn by layout/core.py as rows of devices with their body taps,
+met2 risers into met3 channels between the rows, and met4 spines that join a
+net's channels. Figures below are from `signoff sim` runs on the extracted
+core unless a block run is named.
+
+4.1 Wiring on the loop's inner nodes
+------------------------------------
+
+The first drawing gathered every spine in one field beside the rows, so each
+net ran across the cell to reach it. The fold nodes carried about 200 fF of
+wiring each, Y 241 fF, and the X node response peaked by 5.7 dB at 94 MHz at
+1.15 V input CM (tt), where the ac bench read a 3 dB bandwidth of 125 MHz.
+The spines now sit over the rows, each as near the middle of its risers as
+the others allow, and the rows follow the signal path. The fold nodes carry
+62 to 89 fF and the bandwidth reads 46 to 56 MHz over input CM at tt.
+
+4.2 Phase margin with the drawn wiring
+--------------------------------------
+
+The stability bench opens the loop between X and XS, which the drawn core
+joins, so it runs the schematic blocks with the extracted capacitors of the
+core on their nets (layout/wiring_loads.py). With that wiring the margins fell
+from 54.1 and 48.9 degrees (differential and common mode, tt) to 41.8 and
+38.6, and to 37.7 in common mode at ss_hot. Runs of the loop alone with parts
+of the wiring removed gave the shares: the fold nodes 6 degrees, X 4, the
+mirror nodes a1 and b1 4, the P tail 2. Moving the coupling capacitors to
+ground changed nothing, so the total load counts, and a second placement of
+the rows gained only 0.5 degrees. Shorter fold cascodes (L 0.35) gained about
+1.5 degrees each side but move the fold's output resistance and headroom.
+
+The crossover was lowered instead: XCAB grew from 2 to 6 pF and 0.75 pF MIM
+capacitors now tie a2 to VDD and b2 to VSS. The stability bench gives 46.9 to
+50.1 degrees in common mode and 54.7 to 57.5 in differential mode, with T at
+6 MHz of 10.2 to 16.0 (worst input CM at each corner), against 13.5 to 18.0
+before. The thd row had 6.6 dB in hand at ss_cold on the extracted core
+before the change (-66.6 dBc worst), which the lower loop gain spends in part.
+
+4.3 Fingers in the extracted netlist
+------------------------------------
+
+Magic writes every finger as a transistor of its own, 1012 in the core. An ac
+run took 62 s against 16 s on the schematic. layout/merge_fingers.py joins
+the fingers that share all four nets, model and length into one transistor
+with w, the junctions and nf summed, so the kit's models bin them by w / nf as
+in the schematic. The joined netlist gives the same gain and bandwidth to
+five digits and takes 27 s. It is the netlist that the amplifier's
+configuration simulates (its `extracted` key); signoff compares it with the
+schematic and with Magic's capacitance on every run.
+
+4.4 Wire resistance of the gain network
+---------------------------------------
+
+`make extract-rc RC_GDS=build/gds/gain_network.gds RC_CELL=gain_network` runs
+Magic's resistance extraction on the gain network and reads each path by
+nodal analysis between labels put on the resistor head straps. Every path
+stays under 0.6 Ohm, 0.1 % of the 600 Ohm unit.
+
++------+---------------------+---------------+-----------------+-------+
+| Path | Pin to heads (Ohm)  | Link or to CT | To VCM pin      | Total |
++======+=====================+===============+=================+=======+
+| RG1  | 0.201               | 0.023         |                 | 0.224 |
++------+---------------------+---------------+-----------------+-------+
+| RG2  | 0.229               | 0.023         |                 | 0.252 |
++------+---------------------+---------------+-----------------+-------+
+| RL1  | 0.158               | 0.232         | 0.140           | 0.530 |
++------+---------------------+---------------+-----------------+-------+
+| RL2  | 0.174               | 0.239         | 0.142           | 0.555 |
++------+---------------------+---------------+-----------------+-------+
+
+The same run on the whole core does not give paths: Magic's flattened
+extraction of amplifier_core merges most nets into one (62 nodes), so the
+script stops with no OUTP node. The wiring outside the gain network is not in
+series with a resistor in a way that sets the gain: the X run lies inside the
+loop because XS lands on the X pin of the gain network, the Z run feeds a
+current output, and the VCM run is common to both loads.

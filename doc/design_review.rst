@@ -196,8 +196,9 @@ The findings of the review of the first circuit are listed below.
    * - 14
      - No margin left for layout on bandwidth, phase margin and noise.
      - Blocks the extracted core
-     - Bandwidth now 42.8 MHz worst and noise 11.8 nV/rtHz. Phase margin
-       is 48.4 degrees, short of the 55 degree target (common-mode loop).
+     - Bandwidth 42.8 MHz worst and noise 11.8 nV/rtHz on the schematic.
+       The phase margin of 48.4 degrees did not hold the drawn wiring
+       (finding 30).
      - bandwidth, noise and stability rows, rerun on the extracted core
    * - 15
      - The window comparator loads OUTP with 0.34 to 0.49 pF and OUTN
@@ -240,8 +241,9 @@ The findings of the review of the first circuit are listed below.
      - Headroom checked at the wrong current.
      - Blocks thd at ss
      - X PMOS sized for 368 uA at ss_hot with Vdsat at most 0.19 V; the
-       thd bench prints the headroom of each X and Z device at the peaks.
-     - thd row at ss_cold and ss_hot; headroom figures of the thd bench
+       headroom bench prints the headroom of each X and Z device at the
+       peaks of the thd tone.
+     - thd row at ss_cold and ss_hot; headroom bench, run by hand
    * - 21
      - A phase-lag network cannot steepen the loop.
      - Blocks thd
@@ -292,7 +294,96 @@ The findings of the review of the first circuit are listed below.
      - Belongs to the model, which is not built yet.
      - model_thd row (pending)
 
-The changes of the rework to the architecture (the comparator's follower
-inputs, the conveyor's compensation by the output-gate capacitance, and the
-80 pF CCM) have not yet had a review of their own. They stand in the
-pending list until they have.
+4. Review of the rework
+======================
+
+The rework's changes to the architecture (the conveyor's compensation by the
+output-gate capacitance, the comparator's follower inputs and the 80 pF CCM)
+were reviewed on their own, by runs of the sign-off benches and of decks
+around them at the four corners (comparator mismatch and CMRR at tt only).
+The drawn core's findings are added at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 32 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 29
+     - The drawn CCM bank held 16 units (40 pF), and at 40 pF the
+       common-mode margin falls to 43.5 degrees at ss_hot.
+     - Blocks stability, extracted
+     - The cap_mim_m3_2 units are drawn over the cap_mim_m3_1 units.
+     - lvs of amplifier_core (32 units); stability row
+   * - 30
+     - The fold nodes had no wire estimate, and their wiring costs most of
+       the phase margin.
+     - Blocks stability, extracted
+     - The stability bench loads the schematic blocks with the drawn core's
+       extracted capacitors. With them the margin fell to 37.7 degrees, and
+       the crossover was lowered (design notes 4.2).
+     - stability row, 46.9 degrees worst
+   * - 31
+     - The overdrive events did not overdrive the conveyor: a 0.3 V step
+       stays linear.
+     - Minor
+     - The event step is 0.8 V, which rails both outputs.
+     - loop_oscillations row
+   * - 32
+     - CCM is not the CMRR limit. Near the hand-over the X nodes of the two
+       conveyors differ under common mode; away from it the mismatch of J
+       (10.9 % sigma) and so of the X output conductance sets it. CCM alone
+       gives 55 dB.
+     - Erodes the stretch CMRR row
+     - Not closed. Larger stack and replica devices would tighten J.
+     - cmrr stretch row (pending)
+   * - 33
+     - 80 pF of CCM raises the output CM change to 0.33 V per volt of input
+       CM at 1 MHz, and the CCM zero is at 13 MHz, not 7 MHz as commented.
+     - Note
+     - The comment is corrected. The next stage must reject the output CM.
+     - ac bench outcm figures
+   * - 34
+     - The comparator's threshold range is about VCM +/- 0.4 V, set by the
+       degeneration of its pairs. At +/- 0.5 V the low trip errs by 205 mV
+       at ff_cold.
+     - Minor
+     - The self-test keeps its thresholds within +/- 0.3 V, where the
+       systematic error is below 2 mV. The datasheet must state the range.
+     - comparator offset rows at +/- 0.3 V; self-test (pending)
+   * - 35
+     - The comparator loads OUTP and OUTN with 57.7 to 65.4 fF, equal
+       within 5.9 fF.
+     - Note
+     - None needed.
+     - comparator load rows
+   * - 36
+     - The double injection returns the loaded loop gain; a point at 1.15 V
+       input CM would lie 0.4 degrees under the bench's four points.
+     - Note
+     - None.
+     - stability row
+   * - 37
+     - The -150 degree limit on the scaled loops is stricter than the margin
+       that it guards: the common-mode loop's least phase lies where |T| is
+       130 to 230, and the scaled loops keep 53 to 71 degrees at their own
+       crossover.
+     - Note
+     - Kept as a design target in the pending list.
+     - stability bench scaled_phase_deg
+   * - 38
+     - The drawn conveyor's first placement put every spine beside the rows:
+       X peaked by 5.7 dB at 94 MHz on the extracted core.
+     - Blocks bandwidth, extracted
+     - Spines over the rows near their risers (design notes 4.1).
+     - ac rows on the extracted core
+   * - 39
+     - Magic writes each finger as a transistor, which made the extracted
+       runs 4 times slower than the schematic.
+     - Blocks the CI time
+     - layout/merge_fingers.py joins the fingers (design notes 4.3), with a
+       test of its own.
+     - tests/test_layout_tools.py; CI wall time

@@ -15,7 +15,7 @@ XRG2B X2  CT   VSS sky130_fd_pr__res_high_po w=5.73 l=9.31
 
 * ------------------------------------------------------------------ CCM
 * CT is a differential virtual ground. The common-mode load of each X node
-* falls to RG/2 above 7 MHz, so the common-mode loop crosses over on nearly
+* falls to RG/2 above 13 MHz, so the common-mode loop crosses over on nearly
 * the same load as the differential one. Each m3_2 unit is stacked over an
 * m3_1 unit and shares its met4 plate, which is CT, so the 80 pF take the
 * area of 40.
