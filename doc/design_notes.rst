@@ -363,7 +363,19 @@ five digits and takes 27 s. It is the netlist that the amplifier's
 configuration simulates (its `extracted` key); signoff compares it with the
 schematic and with Magic's capacitance on every run.
 
-4.4 Wire resistance of the gain network
+4.4 Finger width in the bias mirrors
+------------------------------------
+
+The first drawing split the single-finger bias devices (XMB0 to XMB11) into
+two fingers each, for room for their risers, and the sign-off run read
+12.12 nV/rtHz against 12 on the extracted core (11.81 on the schematic). The
+kit's models are binned by the finger's width, so the diodes no longer matched
+the devices that they feed at another finger width (XMSP3, XMSN3 and the
+tail), and the tail and stack currents moved. Those devices are drawn with the
+netlist's finger width again, the risers allowed up to 0.1 um from a strap's
+end, and the noise bench gives 11.80 nV/rtHz on the extracted core.
+
+4.5 Wire resistance of the gain network
 ---------------------------------------
 
 `make extract-rc RC_GDS=build/gds/gain_network.gds RC_CELL=gain_network` runs

@@ -732,7 +732,11 @@ def conveyor_rows():
     # their capacitors, the floating devices, the folds, the pairs between
     # them and the X and Z devices next to the lower edge, where X, XS, Y
     # and Z leave. The fold and mirror nodes set the loop's second poles,
-    # so their rows sit next to each other. The bias is last.
+    # so their rows sit next to each other. The bias is last. Devices drawn
+    # with more fingers than the netlist gives them (XMB8, XMB10, XMB12,
+    # XMB14, XMB15, the floating PMOS and the Z copies) keep their total
+    # width, and none of them is mirrored from a device of another finger
+    # width, because the kit's models are binned by the finger's width.
     nch, pch = "nfet_01v8_lvt", "pfet_01v8_lvt"
     std = lambda d, s, g: {"drain": d, "source": s, "gate": g}
     split = lambda d, u, s, g: {"drain": d, "upper": u, "source": s, "gate": g}
@@ -817,18 +821,18 @@ def conveyor_rows():
         ])],
         # bias
         [(("n", "VDD"), [
-            ("XMB2",  mos_cell(pch, 6.0, 1, 2),    std("vbp", "VDD", "vbp")),
-            ("XMB7",  mos_cell(pch, 6.0, 1, 2),    std("vcn", "VDD", "vbp")),
-            ("XMB11", mos_cell(pch, 6.0, 1, 2),    std("vzn", "VDD", "vbp")),
+            ("XMB2",  mos_cell(pch, 12.0, 1, 1),    std("vbp", "VDD", "vbp")),
+            ("XMB7",  mos_cell(pch, 12.0, 1, 1),    std("vcn", "VDD", "vbp")),
+            ("XMB11", mos_cell(pch, 12.0, 1, 1),    std("vzn", "VDD", "vbp")),
             ("XMSN3", mos_cell(pch, 12.0, 1, 2),   std("vabn", "VDD", "vbp")),
-            ("XMB4",  mos_cell(pch, 2.5, 1, 2),    std("vbpf", "VDD", "vbpf")),
+            ("XMB4",  mos_cell(pch, 5.0, 1, 1),    std("vbpf", "VDD", "vbpf")),
         ])],
         [(("p", "VSS"), [
-            ("XMB0",  mos_cell(nch, 1.75, 1, 2),  std("IB", "VSS", "IB")),
-            ("XMB1",  mos_cell(nch, 1.75, 1, 2),  std("vbp", "VSS", "IB")),
-            ("XMB3",  mos_cell(nch, 1.75, 1, 2),  std("vbpf", "VSS", "IB")),
-            ("XMB5",  mos_cell(nch, 1.75, 1, 2),  std("vcp", "VSS", "IB")),
-            ("XMB9",  mos_cell(nch, 1.75, 1, 2),  std("vzp", "VSS", "IB")),
+            ("XMB0",  mos_cell(nch, 3.5, 1, 1),  std("IB", "VSS", "IB")),
+            ("XMB1",  mos_cell(nch, 3.5, 1, 1),  std("vbp", "VSS", "IB")),
+            ("XMB3",  mos_cell(nch, 3.5, 1, 1),  std("vbpf", "VSS", "IB")),
+            ("XMB5",  mos_cell(nch, 3.5, 1, 1),  std("vcp", "VSS", "IB")),
+            ("XMB9",  mos_cell(nch, 3.5, 1, 1),  std("vzp", "VSS", "IB")),
             ("XMSP3", mos_cell(nch, 3.5, 1, 2),   std("vabp", "VSS", "IB")),
             ("XMB14", mos_cell(nch, 12.5, 1, 16), std("znr", "VSS", "znr")),
             ("XMB15", mos_cell(nch, 12.5, 1, 16), std("cnr", "VSS", "cnr")),
@@ -959,7 +963,7 @@ def conveyor():
         up = track[0] > box[3]
         strap_y = (box[1] + box[3]) / 2
         end_y = track[1] if up else track[0]
-        x, keep = free_slot(taken[channel], x0 + 0.25, x1 - 0.25, strap_y, end_y, net, RISER_WIDTH)
+        x, keep = free_slot(taken[channel], x0 + 0.1, x1 - 0.1, strap_y, end_y, net, RISER_WIDTH)
         taken[channel].append((keep, net))
         rect(cell, "met2", x - RISER_WIDTH / 2, min(strap_y, end_y), x + RISER_WIDTH / 2, max(strap_y, end_y))
         if not met2:
