@@ -807,14 +807,14 @@ def conveyor_rows():
         ])],
         # N output devices, X and Z interleaved, with the Z cascode
         [(("p", "VSS"), [
-            ("XMSN1", mos_cell(nch, 4.688, 1, 2),   std("sn1", "VSS", "sn1")),
+            ("XMSN1", mos_cell(nch, 4.185, 1, 2),    std("sn1", "VSS", "sn1")),
             ("XMXZN", mos_cell(nch, 4.063, 1, 62, xz_pattern(62)), split("X", "zn", "VSS", "b2")),
             ("XMZNC", mos_cell(nch, 6.45, 0.5, 31), std("Z", "zn", "vzn")),
             ("XMB12", mos_cell(nch, 3.225, 0.5, 2), std("vzn", "znr", "vzn")),
         ])],
         # P output devices, X and Z interleaved, with the Z cascode
         [(("n", "VDD"), [
-            ("XMSP1", mos_cell(pch, 16.305, 1, 2),   std("sp1", "VDD", "sp1")),
+            ("XMSP1", mos_cell(pch, 14.55, 1, 2),    std("sp1", "VDD", "sp1")),
             ("XMXZP", mos_cell(pch, 14.13, 1, 62, xz_pattern(62)), split("X", "zp", "VDD", "a2")),
             ("XMZPC", mos_cell(pch, 19.35, 0.5, 31), std("Z", "zp", "vzp")),
             ("XMB10", mos_cell(pch, 9.675, 0.5, 2),  std("vzp", "zpr", "vzp")),

@@ -39,14 +39,14 @@ XRZN   znr   VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=42
 
 * ------------------------------------------------------------------ class-AB stacks
 * Each stack holds two X fingers and a floating replica at 20 uA, so the
-* quiescent X current J is 26 x IB (260 uA at tt, 180 uA at ss_cold). The
+* quiescent X current J is 29 x IB (300 uA at tt, 170 uA at ss_cold). The
 * replicas sit at the X devices' length. Every stacked and floating device
 * has its body on its source (own n-well, or isolated p-well over deep
 * n-well), which takes the body effect out of the 1.7 V stack.
-XMSP1  sp1   sp1   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=32.61  l=1    nf=2  ad=4.728 as=9.457 pd=33.19 ps=66.38  $ two XMXP fingers at 15/13 of their width
+XMSP1  sp1   sp1   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=29.1   l=1    nf=2  ad=4.22 as=8.439 pd=29.68 ps=59.36  $ two XMXP fingers at 1.03 of their width
 XMSP2  vabp  vabp  sp1   sp1   sky130_fd_pr__pfet_01v8_lvt w=32     l=0.5  nf=2  ad=4.64 as=9.28 pd=32.58 ps=65.16  $ = XMFP2
 XMSP3  vabp  IB    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=7      l=1    nf=2  ad=1.015 as=2.03 pd=7.58 ps=15.16  $ 20 uA
-XMSN1  sn1   sn1   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=9.376  l=1    nf=2  ad=1.36 as=2.719 pd=9.956 ps=19.91  $ two XMXN fingers at 15/13 of their width
+XMSN1  sn1   sn1   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8.37   l=1    nf=2  ad=1.214 as=2.427 pd=8.95 ps=17.9  $ two XMXN fingers at 1.03 of their width
 XMSN2  vabn  vabn  sn1   sn1   sky130_fd_pr__nfet_01v8_lvt w=6.4    l=0.5  nf=2  ad=0.928 as=1.856 pd=6.98 ps=13.96  $ = XMFN2
 XMSN3  vabn  vbp   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=24     l=1    nf=2  ad=3.48 as=6.96 pd=24.58 ps=49.16  $ 20 uA
 
