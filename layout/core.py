@@ -747,9 +747,9 @@ def conveyor_rows():
             ("XCZP",  cap_device(22.4), {"top": "vzp", "bottom": "VDD"}),
             ("XCDP",  cap_device(22.4), {"top": "vcp", "bottom": "VDD"}),
             ("XCAB1", cap_device(15.8), {"top": "b1",  "bottom": "a1"}),
-            ("XCAG",  cap_device(19.4), {"top": "a2",  "bottom": "VDD"}),
+            ("XCAG",  cap_device(12.2), {"top": "a2",  "bottom": "VDD"}),
             ("XCAB",  cap_device(54.8), {"top": "b2",  "bottom": "a2"}),
-            ("XCBG",  cap_device(19.4), {"top": "b2",  "bottom": "VSS"}),
+            ("XCBG",  cap_device(12.2), {"top": "b2",  "bottom": "VSS"}),
             ("XCDN",  cap_device(22.4), {"top": "vcn", "bottom": "VSS"}),
             ("XCZN",  cap_device(22.4), {"top": "vzn", "bottom": "VSS"}),
         ])],
@@ -765,9 +765,9 @@ def conveyor_rows():
         ])],
         # N folds and the tail sinks
         [(("p", "VSS"), [
-            ("XMB8",  mos_cell(nch, 1.6, 0.5, 2),   std("vcn", "cnr", "vcn")),
-            ("XMN7",  mos_cell(nch, 6.4, 0.5, 2),   std("b1", "gl", "vcn")),
-            ("XMN8",  mos_cell(nch, 6.4, 0.5, 2),   std("b2", "gr", "vcn")),
+            ("XMB8",  mos_cell(nch, 1.6, 0.35, 2),   std("vcn", "cnr", "vcn")),
+            ("XMN7",  mos_cell(nch, 6.4, 0.35, 2),   std("b1", "gl", "vcn")),
+            ("XMN8",  mos_cell(nch, 6.4, 0.35, 2),   std("b2", "gr", "vcn")),
             ("XMN5",  mos_cell(nch, 7.0, 1, 2),     std("gl", "VSS", "b1")),
             ("XMN6",  mos_cell(nch, 7.0, 1, 2),     std("gr", "VSS", "b1")),
             ("XMNT",  mos_cell(nch, 8.0, 1, 26),    std("tn", "VSS", "sw")),
@@ -776,9 +776,9 @@ def conveyor_rows():
         ])],
         # P folds, tail and current return
         [(("n", "VDD"), [
-            ("XMB6",  mos_cell(pch, 8.25, 0.5, 2),   std("vcp", "cpr", "vcp")),
-            ("XMP7",  mos_cell(pch, 11.0, 0.5, 6),   std("a1", "fl", "vcp")),
-            ("XMP8",  mos_cell(pch, 11.0, 0.5, 6),   std("a2", "fr", "vcp")),
+            ("XMB6",  mos_cell(pch, 11.0, 0.35, 1),   std("vcp", "cpr", "vcp")),
+            ("XMP7",  mos_cell(pch, 11.0, 0.35, 4),   std("a1", "fl", "vcp")),
+            ("XMP8",  mos_cell(pch, 11.0, 0.35, 4),   std("a2", "fr", "vcp")),
             ("XMP5",  mos_cell(pch, 10.0, 1, 2),     std("fl", "VDD", "vbpf")),
             ("XMP6",  mos_cell(pch, 10.0, 1, 2),     std("fr", "VDD", "vbpf")),
             ("XMPCL", mos_cell(pch, 12.0, 1, 8),     std("fl", "VDD", "cp")),
@@ -807,14 +807,14 @@ def conveyor_rows():
         ])],
         # N output devices, X and Z interleaved, with the Z cascode
         [(("p", "VSS"), [
-            ("XMSN1", mos_cell(nch, 4.185, 1, 2),    std("sn1", "VSS", "sn1")),
+            ("XMSN1", mos_cell(nch, 4.688, 1, 2),   std("sn1", "VSS", "sn1")),
             ("XMXZN", mos_cell(nch, 4.063, 1, 62, xz_pattern(62)), split("X", "zn", "VSS", "b2")),
             ("XMZNC", mos_cell(nch, 6.45, 0.5, 31), std("Z", "zn", "vzn")),
             ("XMB12", mos_cell(nch, 3.225, 0.5, 2), std("vzn", "znr", "vzn")),
         ])],
         # P output devices, X and Z interleaved, with the Z cascode
         [(("n", "VDD"), [
-            ("XMSP1", mos_cell(pch, 14.55, 1, 2),    std("sp1", "VDD", "sp1")),
+            ("XMSP1", mos_cell(pch, 16.305, 1, 2),   std("sp1", "VDD", "sp1")),
             ("XMXZP", mos_cell(pch, 14.13, 1, 62, xz_pattern(62)), split("X", "zp", "VDD", "a2")),
             ("XMZPC", mos_cell(pch, 19.35, 0.5, 31), std("Z", "zp", "vzp")),
             ("XMB10", mos_cell(pch, 9.675, 0.5, 2),  std("vzp", "zpr", "vzp")),
@@ -851,19 +851,21 @@ def conveyor_rows():
 
 
 def free_slot(taken, x0, x1, y0, y1, net, width):
-    # nearest riser position to the strap's middle that clears other nets' met2
-    # Positions on a riser pitch from the strap's left end come first, so
-    # that a short strap still takes two risers.
+    # A riser of the same net over the strap is shared where it clears the
+    # others. Positions on a riser pitch from the strap's left end come
+    # next, nearest the middle first, so that a short strap still takes two.
     middle = (x0 + x1) / 2
+    shared = [snap((other[0] + other[2]) / 2) for other, other_net in taken
+              if other_net == net and x0 <= (other[0] + other[2]) / 2 <= x1]
     pitch = width + ROUTE_SPACE + 0.05
     grid = [x0 + width / 2 + k * pitch for k in range(int((x1 - x0 - width) / pitch + 1e-6) + 1)]
     fine = [x0 + width / 2 + k * 0.05 for k in range(int((x1 - x0 - width) / 0.05 + 1e-6) + 1)]
-    for x in sorted(grid, key=lambda v: abs(v - middle)) + fine:
+    for x in shared + sorted(grid, key=lambda v: abs(v - middle)) + fine:
         x = snap(x)
         box = (x - width / 2, min(y0, y1) - 0.2, x + width / 2, max(y0, y1) + 0.2)
-        if all(box[2] + ROUTE_SPACE <= other[0] or other[2] + ROUTE_SPACE <= box[0]
+        if all(other_net == net and snap((other[0] + other[2]) / 2) == x or box[2] + ROUTE_SPACE <= other[0] or other[2] + ROUTE_SPACE <= box[0]
                or box[3] + ROUTE_SPACE <= other[1] or other[3] + ROUTE_SPACE <= box[1]
-               for other, _ in taken):
+               for other, other_net in taken):
             return x, box
     near = [(tuple(round(v, 2) for v in other), other_net) for other, other_net in taken
             if other[0] < x1 + 1 and other[2] > x0 - 1]

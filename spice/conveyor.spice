@@ -18,10 +18,10 @@ XMB4   vbpf  vbpf  VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=5      l=1    nf=1 
 * weak-inversion diode in parallel with R for the bottom (0.35 V), which
 * keeps the P pair out of triode at 0.29 V input at ff, 85 C
 XMB5   vcp   IB    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=3.5    l=1    nf=1  ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMB6   vcp   vcp   cpr   VDD   sky130_fd_pr__pfet_01v8_lvt w=16.5   l=0.5  nf=2  ad=2.392 as=4.785 pd=17.08 ps=34.16  $ XMP7 at its density
+XMB6   vcp   vcp   cpr   VDD   sky130_fd_pr__pfet_01v8_lvt w=11     l=0.35 nf=1  ad=3.19 as=3.19 pd=22.58 ps=22.58  $ one XMP7 finger at its density
 XRCP   VDD   cpr   VSS sky130_fd_pr__res_high_po w=0.35 l=32
 XMB7   vcn   vbp   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=12     l=1    nf=1  ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMB8   vcn   vcn   cnr   VSS   sky130_fd_pr__nfet_01v8_lvt w=3.2    l=0.5  nf=1  ad=0.928 as=0.928 pd=6.98 ps=6.98  $ XMN7 at its density
+XMB8   vcn   vcn   cnr   VSS   sky130_fd_pr__nfet_01v8_lvt w=3.2    l=0.35 nf=1  ad=0.928 as=0.928 pd=6.98 ps=6.98  $ XMN7 at its density
 XRCN   cnr   VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XMB15  cnr   cnr   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=200    l=1    nf=8  ad=29 as=36.25 pd=202.3 ps=252.9  $ 0.05 uA/um
 
@@ -39,14 +39,14 @@ XRZN   znr   VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=42
 
 * ------------------------------------------------------------------ class-AB stacks
 * Each stack holds two X fingers and a floating replica at 20 uA, so the
-* quiescent X current J is 29 x IB (300 uA at tt, 170 uA at ss_cold). The
+* quiescent X current J is 26 x IB (270 uA at tt, 153 uA at ss_cold). The
 * replicas sit at the X devices' length. Every stacked and floating device
 * has its body on its source (own n-well, or isolated p-well over deep
 * n-well), which takes the body effect out of the 1.7 V stack.
-XMSP1  sp1   sp1   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=29.1   l=1    nf=2  ad=4.22 as=8.439 pd=29.68 ps=59.36  $ two XMXP fingers at 1.03 of their width
+XMSP1  sp1   sp1   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=32.61  l=1    nf=2  ad=4.728 as=9.457 pd=33.19 ps=66.38  $ two XMXP fingers at 15/13 of their width
 XMSP2  vabp  vabp  sp1   sp1   sky130_fd_pr__pfet_01v8_lvt w=32     l=0.5  nf=2  ad=4.64 as=9.28 pd=32.58 ps=65.16  $ = XMFP2
 XMSP3  vabp  IB    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=7      l=1    nf=2  ad=1.015 as=2.03 pd=7.58 ps=15.16  $ 20 uA
-XMSN1  sn1   sn1   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8.37   l=1    nf=2  ad=1.214 as=2.427 pd=8.95 ps=17.9  $ two XMXN fingers at 1.03 of their width
+XMSN1  sn1   sn1   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=9.376  l=1    nf=2  ad=1.36 as=2.719 pd=9.956 ps=19.91  $ two XMXN fingers at 15/13 of their width
 XMSN2  vabn  vabn  sn1   sn1   sky130_fd_pr__nfet_01v8_lvt w=6.4    l=0.5  nf=2  ad=0.928 as=1.856 pd=6.98 ps=13.96  $ = XMFN2
 XMSN3  vabn  vbp   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=24     l=1    nf=2  ad=3.48 as=6.96 pd=24.58 ps=49.16  $ 20 uA
 
@@ -73,12 +73,12 @@ XMPCR  fr    cp    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=96     l=1    nf=8 
 * ------------------------------------------------------------------ summing folds
 XMP5   fl    vbpf  VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=20     l=1    nf=2  ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 40 uA, Vdsat 0.25
 XMP6   fr    vbpf  VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=20     l=1    nf=2  ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMP7   a1    vcp   fl    VDD   sky130_fd_pr__pfet_01v8_lvt w=66     l=0.5  nf=6  ad=9.57 as=12.76 pd=67.74 ps=90.32  $ 0.6 uA/um: gm/ID 14
-XMP8   a2    vcp   fr    VDD   sky130_fd_pr__pfet_01v8_lvt w=66     l=0.5  nf=6  ad=9.57 as=12.76 pd=67.74 ps=90.32
+XMP7   a1    vcp   fl    VDD   sky130_fd_pr__pfet_01v8_lvt w=44     l=0.35 nf=4  ad=6.38 as=9.57 pd=45.16 ps=67.74  $ 0.9 uA/um, short for a fold pole well above the crossover
+XMP8   a2    vcp   fr    VDD   sky130_fd_pr__pfet_01v8_lvt w=44     l=0.35 nf=4  ad=6.38 as=9.57 pd=45.16 ps=67.74
 XMN5   gl    b1    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=14     l=1    nf=2  ad=2.03 as=4.06 pd=14.58 ps=29.16  $ 40 to 250 uA, Vdsat 0.25 at the top
 XMN6   gr    b1    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=14     l=1    nf=2  ad=2.03 as=4.06 pd=14.58 ps=29.16
-XMN7   b1    vcn   gl    VSS   sky130_fd_pr__nfet_01v8_lvt w=12.8   l=0.5  nf=2  ad=1.856 as=3.712 pd=13.38 ps=26.76  $ 3.1 uA/um: gm/ID 15
-XMN8   b2    vcn   gr    VSS   sky130_fd_pr__nfet_01v8_lvt w=12.8   l=0.5  nf=2  ad=1.856 as=3.712 pd=13.38 ps=26.76
+XMN7   b1    vcn   gl    VSS   sky130_fd_pr__nfet_01v8_lvt w=12.8   l=0.35 nf=2  ad=1.856 as=3.712 pd=13.38 ps=26.76  $ 3.1 uA/um, short for the same reason
+XMN8   b2    vcn   gr    VSS   sky130_fd_pr__nfet_01v8_lvt w=12.8   l=0.35 nf=2  ad=1.856 as=3.712 pd=13.38 ps=26.76
 
 * ------------------------------------------------------------------ floating class-AB control
 * MFP1 and MFN1 copy the control into the mirror branch
@@ -104,12 +104,12 @@ XMZNC  Z     vzn   zn    VSS   sky130_fd_pr__nfet_01v8_lvt w=200    l=0.5  nf=31
 * The output gates are the dominant node. XCAB holds a2 and b2 together
 * above the floating devices' corner, so both X devices stay driven
 * whichever pair conducts, and XCAB1 does the same in the mirror branch.
-* XCAG and XCBG lower the crossover by a fifth, which the drawn core's
-* wiring on the fold, mirror and X nodes needs for its phase margin.
+* XCAG and XCBG lower the crossover by about a tenth, which the drawn
+* core's wiring on the fold, mirror and X nodes needs for its phase margin.
 XCAB   b2    a2    sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
 XCAB1  b1    a1    sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCAG   a2    VDD   sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCBG   b2    VSS   sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XCAG   a2    VDD   sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+XCBG   b2    VSS   sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * cascode gate decoupling
 XCDN   vcn   VSS   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCDP   vcp   VDD   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
