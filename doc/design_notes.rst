@@ -344,12 +344,22 @@ ground changed nothing, so the total load counts, and a second placement of
 the rows gained only 0.5 degrees. Shorter fold cascodes (L 0.35) gained about
 1.5 degrees each side but move the fold's output resistance and headroom.
 
-The crossover was lowered instead: XCAB grew from 2 to 6 pF and 0.75 pF MIM
-capacitors now tie a2 to VDD and b2 to VSS. The stability bench gives 46.9 to
-50.1 degrees in common mode and 54.7 to 57.5 in differential mode, with T at
-6 MHz of 10.2 to 16.0 (worst input CM at each corner), against 13.5 to 18.0
-before. The thd row had 6.6 dB in hand at ss_cold on the extracted core
-before the change (-66.6 dBc worst), which the lower loop gain spends in part.
+Three changes restored the margin. The fold cascodes moved to L 0.35 at the
+same finger width (XMP7 and XMP8 at 44 um, XMN7 and XMN8 at 12.8 um, with
+their bias replicas), which raised the fold poles and gained about 3 degrees
+at the same loop gain. XCAB grew from 2 to 6 pF, which gained about 1 degree.
+MIM capacitors of 0.3 pF tie a2 to VDD and b2 to VSS and lower the crossover
+by about a tenth. The sign-off run gives 46.5 to 47.7 degrees in common mode
+and 50.9 to 53.8 in differential mode, with T at 6 MHz of 12.2 to 18.7 (worst
+input CM at each corner).
+
+Lowering the crossover with the rail capacitors alone (0.75 pF, fold
+cascodes at L 0.5) gave 46.5 degrees as well, but T at 6 MHz fell to 10.2 at
+ss_hot and 11.0 at ss_cold, and the thd row read -59.5 dBc at ss_cold.
+Raising J to 29 IB then gave -62.0 dBc there, but the noise row read
+12.07 nV/rtHz and the offset row 9.14 mV, both over their limits: the X and Z
+devices carry most of the output noise and of the offset, and both grow with
+J. J stays at 26 IB.
 
 4.3 Fingers in the extracted netlist
 ------------------------------------
@@ -359,7 +369,9 @@ run took 62 s against 16 s on the schematic. layout/merge_fingers.py joins
 the fingers that share all four nets, model and length into one transistor
 with w, the junctions and nf summed, so the kit's models bin them by w / nf as
 in the schematic. The joined netlist gives the same gain and bandwidth to
-five digits and takes 27 s. It is the netlist that the amplifier's
+five digits and takes 27 s. A THD run at tt and 0.85 V (`signoff sim ... thd
+--corner tt --at vicm=0.85 -j 1`) takes 33 s on it against 20 s on the
+schematic, 1.6 times. It is the netlist that the amplifier's
 configuration simulates (its `extracted` key); signoff compares it with the
 schematic and with Magic's capacitance on every run.
 

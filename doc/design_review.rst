@@ -323,9 +323,10 @@ The drawn core's findings are added at the end.
        the phase margin.
      - Blocks stability, extracted
      - The stability bench loads the schematic blocks with the drawn core's
-       extracted capacitors. With them the margin fell to 37.7 degrees, and
-       the crossover was lowered (design notes 4.2).
-     - stability row, 46.9 degrees worst
+       extracted capacitors. With them the margin fell to 37.7 degrees. The
+       fold cascodes moved to L 0.35, XCAB to 6 pF, and 0.3 pF capacitors
+       tie the output gates to the rails (design notes 4.2).
+     - stability row, 46.5 degrees worst
    * - 31
      - The overdrive events did not overdrive the conveyor: a 0.3 V step
        stays linear.

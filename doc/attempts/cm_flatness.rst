@@ -52,3 +52,7 @@ The attempts are listed in the order in which they were run.
 
 The figures of attempt 4 come from `signoff sim signoff/kahconveyamp.toml ac
 --corner tt,ss_cold,ss_hot,ff_cold`.
+
+On the extracted core with the kept conveyor the row reads 0.305 dB at
+ss_cold and 0.286 dB at ss_hot (`.ci/run`, the run of the README's results).
+It stays pending.

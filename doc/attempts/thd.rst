@@ -94,3 +94,38 @@ ff_cold, and the kept one through the thd bench.
 The figures of attempt 6 come from `signoff sim signoff/kahconveyamp.toml thd
 --corner tt,ss_cold,ss_hot,ff_cold` on the schematic. The stretch row at tt
 (-70 dBc) is missed.
+
+3. Drawn core
+=============
+
+The drawn core's wiring took the phase margin under the stability row's
+limit, and the compensation chosen for it set the loop gain that the thd row
+sees at ss_cold. The attempts below ran on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 25 25
+
+   * - No.
+     - Change
+     - Result
+     - Finding
+   * - 7
+     - XCAB at 6 pF and 0.75 pF from a2 to VDD and from b2 to VSS, J of 26
+       IB.
+     - -59.5 dBc worst (ss_cold, 0.35 V)
+     - The stability row is met (46.7 degrees), but T at 6 MHz fell to 11.0
+       at ss_cold and the X node carries -58.0 dBc there.
+   * - 8
+     - As attempt 7 with J of 29 IB.
+     - -62.0 dBc at ss_cold, 0.35 V
+     - Met, but the noise row (12.07 nV/rtHz) and the offset row (9.14 mV)
+       are missed, because both grow with J.
+   * - 9
+     - Fold cascodes at L 0.35, XCAB at 6 pF, 0.3 pF from a2 and b2 to the
+       rails, J of 26 IB. This is the kept conveyor.
+     - -60.6 dBc worst (ss_cold, 0.35 V)
+     - Met at all 44 points, with T at 6 MHz of 13.3 at ss_cold.
+
+The figures of attempts 7 to 9 come from `.ci/run` on clean clones; attempt 9
+is the run of the README's results.

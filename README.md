@@ -19,7 +19,7 @@ transistors from the kit, and the test logic is SystemVerilog.
                              +------X1-----+        |
                                     |               VCM
                               RG/2 300              |
-                                    +--- CT --||-- VSS   (CCM, 20 pF MIM)
+                                    +--- CT --||-- VSS   (CCM, 80 pF MIM)
                               RG/2 300              |
                                     |               RL2 1.2k
                              +------X2-----+        |
@@ -39,44 +39,71 @@ The files are listed in the table below.
 | spice/ | One block a file: conveyor, gain_network, amplifier_core, bias, test_mux, window_comparator, kahconveyamp_analog and the top level kahconveyamp |
 | rtl/ | test_control.sv and its d_cosim wrapper |
 | bench/ | ngspice benches, one a row group, their shared fixtures in bench/common/, and the sweep decks behind `make tables` |
+| layout/ | core.py, the gdstk script that draws amplifier_core; the finger joining and wiring-load scripts for the extracted core; the resistance extraction; the picture renderer |
 | model/ | Spectrum measurement (THD) and the device table sweep |
-| signoff/ | Sign-off configuration, the copied limits and the pending list |
+| signoff/ | Sign-off configurations of the amplifier and of the drawn core, the copied limits and the pending list |
 | tests/ | pytest tests, cases/, fixtures/ and faults/ |
-| doc/ | Design review, design notes, recorded attempts at missed rows |
+| doc/ | Design review, design notes, recorded attempts at missed rows, range crossings, and layout.png (made by `make picture`) |
 
 ## 2. Results
 
-The table below is the specification table of `signoff run signoff/kahconveyamp.toml`
-(signoff 1.6c) on the first landing, over the corners tt, ss_cold, ss_hot and
-ff_cold. Every figure comes from the schematic netlists of the blocks, with
-junction areas and estimated wire loads. Nothing is drawn yet, and the rows
-that are missed or not built stand in signoff/pending.
+The table below is the specification table of `signoff run
+signoff/kahconveyamp.toml` (signoff 1.6c) in the `.ci/run` of this revision
+on a clean clone with an empty HOME, over the corners tt, ss_cold, ss_hot and
+ff_cold. amplifier_core (both conveyors and the gain network) is simulated
+extracted from its drawn layout, with capacitance only and its fingers
+joined; bias, test_mux and window_comparator are still schematic netlists
+with junction areas and estimated wire loads, so signoff prints every row as
+met or missed on the schematic. The stability, class_ab_current and
+loop_oscillations rows open the conveyor loop, which the drawn core closes,
+so they run the schematic transistors of the core with its extracted
+capacitors. Rows that are missed or not built stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| gain | at least 11.75, at most 12.25 | 12.194 | dB | ss_hot | met |
-| bandwidth | at least 25 | 25.143 | MHz | ss_hot | met |
-| thd | at most -60 | -42.127 | dBc | ss_cold vicm=1.05 | missed |
-| cm_flatness | at most 0.3 | 0.32296 | dB | ss_cold | missed |
-| noise | at most 12 | 11.883 | nV/rtHz | tt | met |
-| offset | at least -9, at most 9 | 7.6961 | mV | tt, 3sigma of 30 samples | met |
-| supply_current | at most 3 | 1.5812 | mA | tt | met |
-| thd_typical | at most -70 | -49.358 | dBc | tt vicm=1.25 | missed (stretch) |
-| cmrr | at least 55 | 36.145 | dB | tt sample 2 | missed (stretch) |
-| function_tt | at least 11.75, at most 12.25 | 12.115 | dB | tt | met |
-| function | at least 11.75, at most 12.25 | 12.137 | dB | ss_hot | met |
-| selftest | at most 0 |  |  |  | not built |
-| stability | at least 45 | 45.293 | deg | ff_cold | met |
-| startup | at most 10 | 2.4057 | us | ss_cold | met |
-| model_thd | at most 3 |  | dB |  | not built |
-| logic_bench | at most 0 |  |  |  | not built |
-| logic_reset | at most 0 |  |  |  | not built |
-| setup_slack | at least 0 |  | ns |  | not built |
-| hold_slack | at least 0 |  | ns |  | not built |
-| route_violations | at most 0 |  |  |  | not built |
+| gain | at least 11.75, at most 12.25 | 12.195 | dB | ss_hot | met |
+| bandwidth | at least 25 | 40.248 | MHz | ss_hot | met |
+| thd | at most -60 | -60.575 | dBc | ss_cold vicm=0.35 | met |
+| cm_flatness | at most 0.3 | 0.30513 | dB | ss_cold | missed |
+| noise | at most 12 | 11.798 | nV/rtHz | tt | met |
+| offset | at least -9, at most 9 | -7.6005 | mV | tt, 3sigma of 30 samples | met |
+| supply_current | at most 3 | 2.5151 | mA | tt | met |
+| thd_typical | at most -70 | -64.276 | dBc | tt vicm=0.35 | missed (stretch) |
+| cmrr | at least 55 | 35.293 | dB | tt sample 8 | missed (stretch) |
+| function_tt | at least 11.75, at most 12.25 | 12.148 | dB | tt | met |
+| function | at least 11.75, at most 12.25 | 12.187 | dB | ss_hot | met |
+| selftest | at most 0 |  |  |  | not measured |
+| stability | at least 45 | 46.526 | deg | ff_cold | met |
+| startup | at most 10 | 1.2839 | us | ss_hot | met |
+| model_thd | at most 3 |  | dB |  | not measured |
+| logic_bench | at most 0 |  |  |  | not measured |
+| logic_reset | at most 0 |  |  |  | not measured |
+| setup_slack | at least 0 |  | ns |  | not measured |
+| hold_slack | at least 0 |  | ns |  | not measured |
+| route_violations | at most 0 |  |  |  | not measured |
 | power_on_mode | at most 0 | 0 |  | tt | met |
+| class_ab_current | at least 150 | 152.56 | uA | ss_cold | met |
+| loop_oscillations | at most 0 | 0 |  | tt | met |
+| input_switch_ron | at most 70 | 61.241 | Ohm | ss_cold | met |
+| thd_ff_hot_low_vdd | at most -60 | -44.78 | dBc | ff_cold temp=85 vdd=1.7 vicm=1.35 | missed |
+| comparator_load_outp | at most 100 | 65.443 | fF | ss_hot | met |
+| comparator_load_outn | at most 100 | 65.443 | fF | ss_hot | met |
+| comparator_load_match | at least -10, at most 10 | -5.8675 | fF | ss_hot | met |
+| comparator_states | at most 0 | 0 |  | tt | met |
+| comparator_high_offset | at least -10, at most 10 | 9.1958 | mV | tt, 3sigma of 30 samples | met |
+| comparator_low_offset | at least -10, at most 10 | -9.5317 | mV | tt, 3sigma of 30 samples | met |
 
-power_on_mode is a row of the project's own. The amplifier is not signed off.
+power_on_mode and the rows below it are the project's own. The amplifier is
+not signed off: the verdict is SIGNOFF OPEN, with every failing row on the
+pending list.
+
+The drawn core is signed off on its own by `signoff run
+signoff/amplifier_core.toml` in the same run: Magic and KLayout DRC clean,
+netgen LVS match, and its gain fed by ideal bias currents through a 200 Ohm
+source of 12.003 to 12.233 dB (limits 11.75 to 12.25, worst at ss_hot,
+extracted), with its planted layout fault caught by LVS. The verdict is
+SIGNOFF PASS. doc/layout.png shows the drawn core: the two conveyors mirrored
+about the gain network, with the resistor array above the stacked CCM bank.
 
 ## 3. Use
 
@@ -89,23 +116,35 @@ The tests, as CI runs them, are:
 
     make test
 
-It runs the pytest tests and then `signoff run signoff/kahconveyamp.toml`
-whole. Both commands work on a fresh clone. Each creates build/venv from
-requirements.txt when it is missing, builds the logic for d_cosim, and puts build/venv first on PATH, so that the bench posts use the
-same Python. `make tables` sweeps the device tables into build/tables.
-`.ci/run` checks the tools, builds the logic and the tables, and calls
-`make test`.
+It runs the pytest tests, then `signoff run signoff/amplifier_core.toml` (DRC,
+LVS, extraction and the gain of the drawn core alone, with its planted layout
+fault) and `signoff run signoff/kahconveyamp.toml` whole. Both commands work
+on a fresh clone. Each creates build/venv from requirements.txt when it is
+missing, builds the logic for d_cosim, draws the core into build/gds
+(`make layout`) and extracts it (`make extract`), and puts build/venv first on
+PATH, so that the bench posts use the same Python. `.ci/run` checks the
+tools, builds the logic and the tables, and calls `make test`.
 
-One bench at one corner is run with `signoff sim`, for example the THD bench
-at 200 kHz:
+The drawn core is simulated from build/extracted/amplifier_core_merged.spice:
+Magic's extraction with capacitance only, its fingers joined into one
+transistor per device. The stability and headroom benches open the conveyor
+loop, which the drawn core closes, so they run the schematic blocks with the
+drawn core's extracted capacitors on their nets (build/extracted/core_wiring.sp).
+
+Other targets are `make tables` (device tables into build/tables),
+`make extract-rc` (Magic's resistance extraction of the gain network, by hand)
+and `make picture` (doc/layout.png). One bench at one corner is run with
+`signoff sim`, for example the THD bench at 200 kHz:
 
     signoff sim signoff/kahconveyamp.toml thd --corner tt --at vicm=0.85 --at ftone=2e5
 
 ## 4. Tools
 
 The project needs ngspice (with d_cosim and Icarus support), Icarus Verilog,
-GNU make, Python 3.11 with numpy, scipy, pytest and matplotlib, and `signoff`,
-the project's sign-off command. The kit is sky130A under `$PDK_ROOT`.
+GNU make, Magic, netgen and KLayout, Python 3.11 with numpy, scipy, pytest,
+matplotlib and gdstk, and `signoff`, the project's sign-off command. The
+picture script runs under `$PYTHON_EXE`, whose Python has the klayout module.
+The kit is sky130A under `$PDK_ROOT`.
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in signoff/pending, and the
