@@ -413,3 +413,17 @@ script stops with no OUTP node. The wiring outside the gain network is not in
 series with a resistor in a way that sets the gain: the X run lies inside the
 loop because XS lands on the X pin of the gain network, the Z run feeds a
 current output, and the VCM run is common to both loads.
+
+4.6 Drawing rules met on the way
+--------------------------------
+
+The first drawing of the conveyor failed its checks in three ways. A psdm
+layer drawn over the whole guard ring made every NMOS diffusion a p-tap, so
+Magic joined X, Z, IB and VSS to the substrate; psdm now stays with the tap
+strips. Body taps on one side of a row left the far edge of the 14 um X and
+19 um Z cascode fingers more than 15 um from a tap (LU.2, LU.3); every row now
+has taps above and below, and the 25 um fingers of XMB14 and XMB15 were
+halved. The 0.35 um bias resistors carried their rpm at the poly width, under
+the 1.27 um minimum (rpm.1a); the rpm and psdm now flank the bar to that
+width, which also moved the tap strips 0.5 um clear of them.
+

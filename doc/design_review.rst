@@ -173,9 +173,9 @@ The findings of the review of the first circuit are listed below.
        against -53.8 dBc at the output (tt, 0.85 V, 2 MHz).
      - Blocks thd
      - Faster single-slope loop (branch current 40 uA, decoupled cascode
-       gates, 2 pF between the output gates, no lag networks) and J of 26
-       IB. T at 6 MHz is 14.9 to 22.0, short of the target of 27 (design
-       notes 3.2).
+       gates, a capacitor between the output gates, no lag networks) and J
+       of 26 IB. T at 6 MHz is 12.2 to 18.7 on the drawn core, short of the
+       target of 27 (design notes 3.2 and 4.2).
      - thd row with x_thd_dbc printed beside it; stability bench t2/t4/t6
        figures
    * - 12
@@ -185,7 +185,7 @@ The findings of the review of the first circuit are listed below.
      - J set by two replica fingers at 20 uA, replicas at the X length,
        NMOS stack and floating devices in isolated p-wells on their
        sources (design notes 3.6).
-     - class_ab_current row of the project's own (153.3 uA at ss_cold);
+     - class_ab_current row of the project's own (152.6 uA at ss_cold);
        thd row at ss_cold
    * - 13
      - Loop gain dips at the tail hand-over (ff_cold, 1.25 V).
@@ -253,14 +253,14 @@ The findings of the review of the first circuit are listed below.
    * - 22
      - T of 100 at 2 MHz does not fit the budgets.
      - Blocks thd or supply
-     - T at 2 MHz is 42.7 to 64.1 at 2.5 mA. The budget of design notes
+     - T at 2 MHz is 34.9 to 53.7 (least of each corner) at 2.5 mA. The budget of design notes
        3.1 shows the bound.
      - stability bench; supply_current row
    * - 23
      - The common-mode loop can ring when its gain drops.
      - Blocks stability
      - Both loops are scaled by 1/3 and 1/10 in the stability bench. The
-       least phase is -154.6 degrees (common-mode loop at T/3), short of
+       least phase is -151.1 degrees (ss_cold), short of
        the -150 degree design limit. No event rings.
      - stability bench scaled_phase_deg (pending as a target) and
        loop_oscillations row
@@ -268,18 +268,19 @@ The findings of the review of the first circuit are listed below.
      - The THD budget does not close at the loop-gain target alone.
      - Blocks the THD target
      - Budget worked at ss_cold in design notes 3.1. The thd row is met
-       at -60.5 dBc worst; the -65 dBc target is not.
+       at -60.6 dBc worst on the drawn core; the -65 dBc target is not.
      - thd row
    * - 25
      - The loop gain that matters is at the harmonic's frequency.
      - Blocks thd
      - T is printed at 2, 4 and 6 MHz.
-     - stability bench t6_min (14.9 worst, target 27, pending)
+     - stability bench t6_min (12.2 worst, target 27, pending)
    * - 26
      - The J window does not fit the bias spread.
      - Erodes thd margin
-     - J of 26 IB: 153.3 uA at ss_cold, 271.7 uA at tt, 276.7 uA at
-       ff_cold.
+     - J of 26 IB: 152.6 uA at ss_cold, 271.8 uA at tt, 276.0 uA at
+       ff_cold. A J of 29 IB was tried for THD and raised noise and
+       offset over their rows (design notes 4.2).
      - class_ab_current row of the project's own
    * - 27
      - Small-signal margins miss a large-signal oscillation.

@@ -607,7 +607,6 @@ def primitives():
 # ----------------------------------------------------------------------------
 
 RISER_WIDTH  = 0.4
-RISER_PITCH  = 1.0
 TRACK_PITCH  = 1.0
 SPINE_WIDTH  = 0.8
 SPINE_SPACE  = 1.0
@@ -881,7 +880,7 @@ def conveyor():
     rows = conveyor_rows()
 
     # ------------------------------------------------------------------ placement along each row
-    placed = []
+    placed, width = [], 0.0
     for groups in rows:
         x, entries = 0.0, []
         for well, devices in groups:
@@ -890,14 +889,13 @@ def conveyor():
             for name, device, nets in devices:
                 (bx0, by0), (bx1, by1) = device[0].bounding_box()
                 members.append((name, device, nets, x - bx0, by0, by1))
+                width = max(width, x + bx1 - bx0)
                 x += bx1 - bx0 + gap
             entries.append((well, members))
             x += GROUP_GAP - gap
         low = min(member[4] for _, members in entries for member in members)
         high = max(member[5] for _, members in entries for member in members)
         placed.append((entries, low, high))
-    width = max(x0 + (device[0].bounding_box()[1][0] - device[0].bounding_box()[0][0])
-                for entries, _, _ in placed for _, members in entries for _, device, _, x0, _, _ in members)
 
     # ------------------------------------------------------------------ channels
     channels = [Channel() for _ in range(len(rows) + 1)]
@@ -1056,7 +1054,7 @@ def amplifier_core():
     cell = gdstk.Cell("amplifier_core")
     conveyor_cell, spines = conveyor()
     network_cell, pins = gain_network()
-    (cx0, cy0), (cx1, cy1) = conveyor_cell.bounding_box()
+    (cx0, cy0), (cx1, _) = conveyor_cell.bounding_box()
     (gx0, gy0), (gx1, gy1) = network_cell.bounding_box()
 
     # ------------------------------------------------------------------ placement
@@ -1074,9 +1072,9 @@ def amplifier_core():
     shift = lambda box: (box[0] + network_x, box[1] + network_y, box[2] + network_x, box[3] + network_y)
     pin = {name: shift(box) for name, (layer, box) in pins.items()}
     sides = {
-        "left":  {"spines": spines, "x": network_x + gx0, "sign": -1, "suffix": "1", "out": "OUTP"},
+        "left":  {"spines": spines, "x": network_x + gx0, "sign": -1, "suffix": "1"},
         "right": {"spines": {net: mirrored(box, axis) for net, box in spines.items()},
-                  "x": network_x + gx1, "sign": 1, "suffix": "2", "out": "OUTN"},
+                  "x": network_x + gx1, "sign": 1, "suffix": "2"},
     }
 
     # ------------------------------------------------------------------ bus under the conveyors
@@ -1108,13 +1106,12 @@ def amplifier_core():
         rect(cell, "met4", x - DROP_WIDTH / 2, bus_y[net] - BUS_WIDTH, x + DROP_WIDTH / 2, y1)
         via(cell, "via3", x, bus_y[net] - BUS_WIDTH / 2)
         near = pin_box[2] if x < pin_box[0] else pin_box[0]
-        extension = rect(cell, "met3", min(x - DROP_WIDTH / 2, near), y0, max(x + DROP_WIDTH / 2, near), y1)
+        rect(cell, "met3", min(x - DROP_WIDTH / 2, near), y0, max(x + DROP_WIDTH / 2, near), y1)
         cuts(cell, "via3", 0.2, 0.2, *grow((x - DROP_WIDTH / 2, y0, x + DROP_WIDTH / 2, y1), -0.1))
         if not plated:
             inside = (pin_box[0], y0, pin_box[2], y1)
             cuts(cell, "via3", 0.2, 0.2, *grow(inside, -0.1))
             rect(cell, "met3", *inside)
-        return extension
 
     labels = {}
     for name, side in sides.items():
@@ -1161,7 +1158,7 @@ def main():
     parser.add_argument("--out", type=Path, default=Path("build/gds"))
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
-    for top_cell in (gain_network()[0], primitives(), conveyor()[0], amplifier_core()):
+    for top_cell in (gain_network()[0], primitives(), amplifier_core()):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top_cell, *top_cell.dependencies(True))
         path = arguments.out / f"{top_cell.name}.gds"

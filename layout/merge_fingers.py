@@ -61,11 +61,9 @@ def merge(lines):
         # drain and source are interchangeable
         key = (model, gate, body, values["l"], *sorted((drain, source)))
         if key not in groups:
-            groups[key] = [name, drain, gate, source, body, model, values, 0]
+            totals = dict(values, nf=0.0, **{field: 0.0 for field in SUMMED})
+            groups[key] = (name, drain, gate, source, body, model, totals)
             order.append(key)
-            groups[key][6] = dict(values, nf=0.0)
-            for field in SUMMED:
-                groups[key][6][field] = 0.0
         total = groups[key][6]
         for field in SUMMED:
             total[field] += values[field]
@@ -75,7 +73,7 @@ def merge(lines):
     return out
 
 
-def written(name, drain, gate, source, body, model, values, _):
+def written(name, drain, gate, source, body, model, values):
     fields = " ".join(f"{field}={values[field]:.6g}" for field in ("w", "l", "nf", "ad", "as", "pd", "ps"))
     return f"{name} {drain} {gate} {source} {body} {model} {fields}"
 
