@@ -48,8 +48,8 @@ The files are listed in the table below.
 ## 2. Results
 
 The table below is the specification table of `signoff run
-signoff/kahconveyamp.toml` (signoff 1.6c) in the `.ci/run` of this revision
-on a clean clone with an empty HOME, over the corners tt, ss_cold, ss_hot and
+signoff/kahconveyamp.toml` (signoff 1.6c) in the `.ci/run` of revision
+08a5408 on a clean clone with an empty HOME, over the corners tt, ss_cold, ss_hot and
 ff_cold. amplifier_core (both conveyors and the gain network) is simulated
 extracted from its drawn layout, with capacitance only and its fingers
 joined; bias, test_mux and window_comparator are still schematic netlists
@@ -62,19 +62,19 @@ capacitors. Rows that are missed or not built stand in signoff/pending.
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | gain | at least 11.75, at most 12.25 | 12.195 | dB | ss_hot | met |
-| bandwidth | at least 25 | 40.248 | MHz | ss_hot | met |
-| thd | at most -60 | -60.575 | dBc | ss_cold vicm=0.35 | met |
+| bandwidth | at least 25 | 40.25 | MHz | ss_hot | met |
+| thd | at most -60 | -60.576 | dBc | ss_cold vicm=0.35 | met |
 | cm_flatness | at most 0.3 | 0.30513 | dB | ss_cold | missed |
 | noise | at most 12 | 11.798 | nV/rtHz | tt | met |
-| offset | at least -9, at most 9 | -7.6005 | mV | tt, 3sigma of 30 samples | met |
+| offset | at least -9, at most 9 | 7.9562 | mV | tt, 3sigma of 30 samples | met |
 | supply_current | at most 3 | 2.5151 | mA | tt | met |
-| thd_typical | at most -70 | -64.276 | dBc | tt vicm=0.35 | missed (stretch) |
-| cmrr | at least 55 | 35.293 | dB | tt sample 8 | missed (stretch) |
+| thd_typical | at most -70 | -64.26 | dBc | tt vicm=0.35 | missed (stretch) |
+| cmrr | at least 55 | 34.577 | dB | tt sample 27 | missed (stretch) |
 | function_tt | at least 11.75, at most 12.25 | 12.148 | dB | tt | met |
 | function | at least 11.75, at most 12.25 | 12.187 | dB | ss_hot | met |
 | selftest | at most 0 |  |  |  | not measured |
-| stability | at least 45 | 46.526 | deg | ff_cold | met |
-| startup | at most 10 | 1.2839 | us | ss_hot | met |
+| stability | at least 45 | 46.527 | deg | ff_cold | met |
+| startup | at most 10 | 1.2858 | us | ss_hot | met |
 | model_thd | at most 3 |  | dB |  | not measured |
 | logic_bench | at most 0 |  |  |  | not measured |
 | logic_reset | at most 0 |  |  |  | not measured |
