@@ -34,6 +34,10 @@ while k < 11
   let gains[k] = g1
   let widths[k] = f3 / 1e6
   echo "cm $&level gain $&g1 f3 $&f3"
+* gain curve at the middle input CM, for the datasheet
+  if k = 5
+    wrdata ac_gain.txt g
+  end
   destroy
   let k = k + 1
 end

@@ -24,6 +24,12 @@ let vn_nv = inoise_spectrum * 1e9
 let vo_nv = onoise_spectrum * 1e9
 echo "vn_nv = $&vn_nv"
 echo "output_noise_nv = $&vo_nv"
+
+* density curve, for the datasheet
+noise v(outp,outn) vdif dec 10 10k 100meg
+setplot noise2
+let density_nv = inoise_spectrum * 1e9
+wrdata noise_density.txt density_nv
 .endc
 
 .end
