@@ -12,7 +12,7 @@ export PATH          := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all venv rtl tables layout extract extract-rc picture test signoff function clean
+.PHONY: all venv rtl tables layout extract extract-rc picture datasheet test signoff function clean
 
 all: rtl
 
@@ -75,6 +75,18 @@ RC_CELL ?= gain_network
 
 extract-rc: layout
 	$(PYTHON) layout/extract_rc.py --gds $(RC_GDS) --cell $(RC_CELL)
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+
+# Plots come from the folder that a whole `signoff run` leaves. RUN_LABEL
+# names that run on each plot.
+RUN       ?= build/signoff/kahconveyamp
+RUN_LABEL ?= signoff run at revision $(shell git rev-parse --short HEAD 2>/dev/null)
+
+datasheet: venv
+	$(PYTHON) doc/plots.py $(RUN) --out doc/plots --label "$(RUN_LABEL)"
 
 # ----------------------------------------------------------------------------
 # Checks
