@@ -12,7 +12,7 @@ export PATH          := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all venv rtl tables layout extract extract-rc picture test signoff function clean
+.PHONY: all venv rtl tables layout extract extract-rc picture flow test signoff function clean
 
 all: rtl
 
@@ -75,6 +75,13 @@ RC_CELL ?= gain_network
 
 extract-rc: layout
 	$(PYTHON) layout/extract_rc.py --gds $(RC_GDS) --cell $(RC_CELL)
+
+# ----------------------------------------------------------------------------
+# test_control through OpenROAD-flow-scripts, into build/flow
+# ----------------------------------------------------------------------------
+
+flow:
+	SIGNOFF_DIR= flow/run.sh
 
 # ----------------------------------------------------------------------------
 # Checks
