@@ -12,7 +12,7 @@ export PATH          := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all venv rtl tables layout extract extract-rc picture datasheet test signoff function clean
+.PHONY: all venv rtl tables layout extract extract-rc picture flow datasheet test signoff function clean
 
 all: rtl
 
@@ -87,6 +87,13 @@ RUN_LABEL ?= signoff run at revision $(shell git rev-parse --short HEAD 2>/dev/n
 
 datasheet: venv
 	$(PYTHON) doc/plots.py $(RUN) --out doc/plots --label "$(RUN_LABEL)"
+
+# ----------------------------------------------------------------------------
+# test_control through OpenROAD-flow-scripts, into build/flow
+# ----------------------------------------------------------------------------
+
+flow:
+	SIGNOFF_DIR= flow/run.sh
 
 # ----------------------------------------------------------------------------
 # Checks
