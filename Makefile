@@ -12,7 +12,7 @@ export PATH          := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all venv rtl tables layout extract extract-rc picture test signoff function clean
+.PHONY: all venv rtl tables layout extract extract-rc picture test signoff function logic clean
 
 all: rtl
 
@@ -82,6 +82,9 @@ extract-rc: layout
 
 function: rtl extract
 	signoff sim $(CONFIG) function --corner tt
+
+logic:
+	bench/logic/run_logic.sh
 
 test: rtl extract
 	$(PYTHON) -m pytest -q tests
