@@ -12,7 +12,7 @@ export PATH          := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all venv rtl tables layout extract extract-rc picture flow datasheet test signoff function clean
+.PHONY: all venv rtl tables layout extract extract-rc picture flow logic datasheet test signoff function clean
 
 all: rtl
 
@@ -101,6 +101,9 @@ flow:
 
 function: rtl extract
 	signoff sim $(CONFIG) function --corner tt
+
+logic:
+	bench/logic/run_logic.sh
 
 test: rtl extract
 	$(PYTHON) -m pytest -q tests
