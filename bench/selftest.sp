@@ -16,7 +16,7 @@
 * Rising clock edges cross VDD/2 at tfirst + k tclk. c1 and c2 are the
 * edges that first sample START high in each self-test.
 .param tclk=100n tfirst=20.1n
-.param c1={tfirst + 145 * tclk} c2={tfirst + 210 * tclk}
+.param c1={tfirst + 200 * tclk} c2={c1 + 65 * tclk}
 .param tstop={c2 + 59 * tclk}
 .csparam tclk={tclk}
 .csparam c1={c1}
@@ -85,7 +85,7 @@ cpass pass  0    5p
 vclk  clks  0    pulse(0 {vdd} 20n 200p 200p 49.8n 100n)
 vens  ens   0    pwl(0 0 0.5u 0 0.5002u {vdd})
 vsts  sts   0    pwl(0 {vdd}
-+     14u {vdd} 14.0002u 0
++     {c1-500n} {vdd} {c1-500n+200p} 0
 +     {c1-70n} 0 {c1-70n+200p} {vdd}
 +     {c1+59*tclk} {vdd} {c1+59*tclk+200p} 0
 +     {c2-70n} 0 {c2-70n+200p} {vdd})
@@ -103,8 +103,13 @@ cln   outn  0    2p
 
 .control
 set num_threads=1
-save pass atbp atbn outp outn xdut.sel_vcm xdut.sel_mirror xdut.sel_bus
+save pass atbp atbn outp outn xdut.sel_vcm xdut.sel_mirror xdut.sel_bus xdut.ready
 tran 1n $&tstop 0 10n
+
+* READY from the bias block starts the settle window
+let ready_at = 0
+meas tran ready_at when v(xdut.ready)=half rise=1
+let ready_us = ready_at * 1e6
 
 let errors = 0
 
@@ -184,6 +189,7 @@ let mirror = 0
 meas tran mirror avg outdiff from=$&mirror_from to=$&mirror_to
 let mirror_mv = mirror * 1000
 
+echo "ready_us = $&ready_us"
 echo "bus_mv = $&bus_mv"
 echo "mirror_mv = $&mirror_mv"
 echo "errors = $&errors"
