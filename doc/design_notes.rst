@@ -87,7 +87,7 @@ follower error at 2 MHz holds a few per cent of the input and its third
 harmonic sits 22 dB below it, from the class-AB output stage at a peak of
 1.8 J. At ss_cold the bias block delivers 7 uA instead of 10, J falls to
 80 uA and the output stage runs close to class B at the 208 uA signal peak.
-The attempts are recorded in doc/attempts/thd.rst, and the row is pending.
+The attempts are recorded in "THD row, attempts", and the row is pending.
 
 1.9 Gain flatness over input CM
 -------------------------------

@@ -149,10 +149,10 @@ The three cases below were read from the plan and the specification.
        watches OUTP - OUTN ahead of the bus switches, and no planted result
        must fail.
      - Blocks the tester's view of the outputs
-     - The selftest bench must compare V(ATBP) - V(ATBN) with a known
-       nonzero output in mode 11, and must hold runs whose thresholds make
-       each result 0. Neither the bench nor the sequencer is built yet.
-     - selftest row (pending)
+     - The selftest bench compares V(ATBP) - V(ATBN) with the 200 mV that
+       its 50 mV input gives in mode 11, and runs a second self-test whose
+       windows each mode misses, with the frame 0, 0, 1, 0, 0, 0 expected.
+     - selftest row at every corner
 
 3. Review of the first circuit
 ==============================
@@ -354,8 +354,8 @@ The drawn core's findings are added at the end.
        at ff_cold.
      - Minor
      - The self-test keeps its thresholds within +/- 0.3 V, where the
-       systematic error is below 2 mV. The datasheet must state the range.
-     - comparator offset rows at +/- 0.3 V; self-test (pending)
+       systematic error is below 2 mV. The datasheet states the range.
+     - comparator offset rows at +/- 0.3 V; selftest row
    * - 35
      - The comparator loads OUTP and OUTN with 57.7 to 65.4 fF, equal
        within 5.9 fF.
@@ -389,3 +389,74 @@ The drawn core's findings are added at the end.
      - layout/merge_fingers.py joins the fingers (design notes 4.3), with a
        test of its own.
      - tests/test_layout_tools.py; CI wall time
+
+5. Review of the test logic and the self-test
+=============================================
+
+The sequencer, its benches and its flow, and the whole-circuit self-test
+were reviewed by the logic bench's own cases, hand mutants of the RTL run
+outside the project, the flow's reports and the selftest bench at the four
+corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 32 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 40
+     - The first self-test of the bench fell inside the settle window at
+       tt: READY rises 1.5 to 2.7 us after EN, and the 128 clocks count
+       from READY.
+     - Bench
+     - The first START edge is at 20 us, 17 us after the latest READY.
+     - selftest row; ready_us printed
+   * - 41
+     - The reset value of the START edge detector cannot be seen at the
+       ports, because an edge right after reset always falls in the
+       settle window. Hand mutants with it reset to 0 passed the bench.
+     - Note
+     - Kept at 1 as a second guard. The planted logic fault swaps two
+       frame bits instead.
+     - logic_bench row and its fault
+   * - 42
+     - With HIGH or LOW at X in simulation, PASS went X after reset
+       (2066 unknowns in the reset test).
+     - Minor
+     - The window result is an if/else, so that an unknown reads as a
+       failed window. Silicon is unchanged, and a gate-level simulation
+       would still show X.
+     - logic_reset row
+   * - 43
+     - The mirror-mode output follows the absolute RL: -97 mV at ff_cold
+       and -139 mV at ss_hot for the -120 mV of 50 uA.
+     - Minor
+     - The window of -170 to -70 mV leaves at least 27 mV at every
+       corner, against a comparator offset of 10 mV at 3 sigma.
+     - selftest row at every corner
+   * - 44
+     - The hold check of the reset synchroniser is the tightest path of
+       the flow (0.156 ns at the fast corner), and the removal check at a
+       synchroniser failed by 50 ps before repair.
+     - Note
+     - The flow repairs hold with a 0.15 ns margin.
+     - hold_slack row
+   * - 45
+     - THD at the ff crossing (1.7 V, 85 C, resistors low) is -44.8 dBc at
+       1.35 V input CM. The Z PMOS copies expand on their peaks, because
+       the X PMOS has 0.225 V across it there and its copy does not.
+     - Blocks thd_ff_hot_low_vdd
+     - Not closed. Three bias and sizing attempts did not reach the row
+       ("THD at the ff crossing, attempts"). The Z mains need a drain
+       held at the X voltage.
+     - thd_ff_hot_low_vdd row (pending)
+   * - 46
+     - The CMRR at 0.85 V lies inside the tail hand-over, where the two
+       conveyors' offsets move apart under common mode.
+     - Erodes the stretch CMRR row
+     - Not closed. Four times the pair area gives 4.2 dB
+       ("CMRR stretch row, attempts").
+     - cmrr stretch row (pending)
