@@ -37,13 +37,14 @@ The files are listed in the table below.
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file: conveyor, gain_network, amplifier_core, bias, test_mux, window_comparator, kahconveyamp_analog and the top level kahconveyamp |
-| rtl/ | test_control.sv and its d_cosim wrapper |
-| bench/ | ngspice benches, one a row group, their shared fixtures in bench/common/, and the sweep decks behind `make tables` |
+| rtl/ | test_control.sv (mode decode, synchronisers, self-test sequencer) and its d_cosim wrapper |
+| bench/ | ngspice benches, one a row group, their shared fixtures in bench/common/, the model's block decks in bench/model/, the Icarus bench and reset test of test_control in bench/logic/, and the sweep decks behind `make tables` |
 | layout/ | core.py, the gdstk script that draws amplifier_core; the finger joining and wiring-load scripts for the extracted core; the resistance extraction; the picture renderer |
-| model/ | Spectrum measurement (THD) and the device table sweep |
+| model/ | The amplifier model, its parameter extraction and bench, the spectrum measurement (THD, IM3) and the device table sweep |
+| flow/ | OpenROAD-flow-scripts configuration, SDC and the script that times and checks test_control |
 | signoff/ | Sign-off configurations of the amplifier and of the drawn core, the copied limits and the pending list |
 | tests/ | pytest tests, cases/, fixtures/ and faults/ |
-| doc/ | Design review, design notes, recorded attempts at missed rows, range crossings, and layout.png (made by `make picture`) |
+| doc/ | Datasheet and its plots (made by `make datasheet`), design review, design notes, recorded attempts at missed rows, range crossings, and layout.png (made by `make picture`) |
 
 ## 2. Results
 
