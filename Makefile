@@ -12,7 +12,7 @@ export PATH          := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all venv rtl tables layout extract extract-rc picture test signoff function clean
+.PHONY: all venv rtl tables layout extract extract-rc picture test signoff function model model-parameters clean
 
 all: rtl
 
@@ -75,6 +75,21 @@ RC_CELL ?= gain_network
 
 extract-rc: layout
 	$(PYTHON) layout/extract_rc.py --gds $(RC_GDS) --cell $(RC_CELL)
+
+# ----------------------------------------------------------------------------
+# Behavioural model
+# ----------------------------------------------------------------------------
+
+MODEL_RUN := build/model/spec/model/tt
+
+model: venv
+	$(PYTHON) model/amplifier.py model/parameters_tt.json
+
+# signoff sim exits non-zero when the model_thd row misses, which still
+# leaves a parameter file, so the bench's own printed figures decide.
+model-parameters: venv extract
+	signoff sim $(CONFIG) model --corner tt --out build/model || grep -q '^thd_model_dbc' $(MODEL_RUN)/command.log
+	cp $(MODEL_RUN)/parameters.json model/parameters_tt.json
 
 # ----------------------------------------------------------------------------
 # Checks

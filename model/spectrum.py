@@ -98,6 +98,66 @@ def harmonic_db(amplitudes, order):
 
 
 # ----------------------------------------------------------------------------
+# Two-tone intermodulation
+# ----------------------------------------------------------------------------
+
+def intermodulation(time, value, first, second, duration=None):
+    """Amplitudes of two tones and of their third-order products.
+
+    Returns a dict with the tones under "first" and "second", in the order
+    given, and the products under "lower" (2 f_low - f_high) and "upper"
+    (2 f_high - f_low). The last `duration` seconds of the record are read,
+    the whole record by default, and every tone and product must fall on a
+    DFT bin of that window.
+    """
+    if first <= 0 or second <= 0 or first == second:
+        raise SpectrumError("two distinct positive tone frequencies are needed")
+    low, high = sorted((first, second))
+    lower_product = 2 * low - high
+    upper_product = 2 * high - low
+    if lower_product <= 0:
+        raise SpectrumError(f"the lower product 2 x {low:g} - {high:g} Hz is not above DC")
+
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) != len(value) or len(time) < 2:
+        raise SpectrumError("time and value must be records of the same length")
+    step = np.mean(np.diff(time))
+    if duration is None:
+        duration = len(time) * step
+    length = int(round(duration / step))
+    if length > len(time) or length < 2:
+        raise SpectrumError(f"record spans {len(time) * step:.4g} s, "
+                            f"{duration:.4g} s needed")
+    check_record(time, value, low, low * duration)
+
+    bins = {}
+    for name, frequency in (("first", first), ("second", second),
+                            ("lower", lower_product), ("upper", upper_product)):
+        cycles = frequency * duration
+        if abs(cycles - round(cycles)) > 1e-3:
+            raise SpectrumError(f"{frequency:g} Hz is not a whole number of cycles in "
+                                f"{duration:.4g} s; the record must hold whole "
+                                "cycles of both tones")
+        bins[name] = int(round(cycles))
+    if bins["upper"] >= length / 2:
+        raise SpectrumError(f"the upper product at {upper_product:g} Hz lies above "
+                            "the Nyquist frequency")
+
+    window = value[-length:]
+    amplitude = np.abs(np.fft.rfft(window - np.mean(window))) * 2 / length
+    return {name: amplitude[index] for name, index in bins.items()}
+
+
+def im3_db(amplitudes):
+    """Larger third-order product relative to the larger tone, in dBc."""
+    carrier = max(amplitudes["first"], amplitudes["second"])
+    if carrier <= 0:
+        raise SpectrumError("no tone")
+    return 20 * np.log10(max(amplitudes["lower"], amplitudes["upper"]) / carrier)
+
+
+# ----------------------------------------------------------------------------
 # Bench post
 # ----------------------------------------------------------------------------
 

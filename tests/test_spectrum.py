@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_spectrum.py  THD measurement against known records
+# test_spectrum.py  THD and IM3 measurement against known records
 # ----------------------------------------------------------------------------
 
 import pathlib
@@ -193,3 +193,106 @@ def test_garbled_run_tone_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_FTONE", "2e6x")
     assert spectrum.main([str(path)]) == 1
     assert "SIGNOFF_FTONE" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Two-tone intermodulation
+# ----------------------------------------------------------------------------
+
+LOW_TONE = 1.9e6
+HIGH_TONE = 2.1e6
+TWO_TONE_STEP = 10e-9
+
+
+def two_tone_record(low_amplitude, high_amplitude, cubic, samples=1000):
+    """Two tones through y = x + cubic x^3, 10 us at 100 MHz."""
+    time = np.arange(samples) * TWO_TONE_STEP
+    tones = (low_amplitude * np.sin(2 * np.pi * LOW_TONE * time)
+             + high_amplitude * np.sin(2 * np.pi * HIGH_TONE * time + 0.7))
+    return time, 0.2 + tones + cubic * tones ** 3
+
+
+def db_ratio(found, expected):
+    return 20 * np.log10(found / expected)
+
+
+def test_known_products_from_a_record():
+    time, value = spectrum.read_record(CASES / "two_tone_record.txt")
+    found = spectrum.intermodulation(time, value, LOW_TONE, HIGH_TONE)
+    assert db_ratio(found["first"], 0.25) == pytest.approx(0, abs=0.1)
+    assert db_ratio(found["second"], 0.25) == pytest.approx(0, abs=0.1)
+    assert db_ratio(found["lower"], 1e-3) == pytest.approx(0, abs=0.1)
+    assert db_ratio(found["upper"], 5e-4) == pytest.approx(0, abs=0.1)
+    assert spectrum.im3_db(found) == pytest.approx(20 * np.log10(1e-3 / 0.25), abs=0.1)
+
+
+def test_tones_in_either_order():
+    time, value = spectrum.read_record(CASES / "two_tone_record.txt")
+    forward = spectrum.intermodulation(time, value, LOW_TONE, HIGH_TONE)
+    backward = spectrum.intermodulation(time, value, HIGH_TONE, LOW_TONE)
+    assert backward["first"] == pytest.approx(forward["second"])
+    assert backward["second"] == pytest.approx(forward["first"])
+    assert backward["lower"] == pytest.approx(forward["lower"])
+    assert backward["upper"] == pytest.approx(forward["upper"])
+
+
+# The cubic puts 3/4 c A_low^2 A_high at 2 f_low - f_high and
+# 3/4 c A_low A_high^2 at 2 f_high - f_low.
+@pytest.mark.parametrize("low_amplitude, high_amplitude", [(0.3, 0.1), (0.1, 0.3)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_unequal_tones(low_amplitude, high_amplitude, reverse):
+    cubic = -0.02
+    time, value = two_tone_record(low_amplitude, high_amplitude, cubic)
+    tones = (HIGH_TONE, LOW_TONE) if reverse else (LOW_TONE, HIGH_TONE)
+    found = spectrum.intermodulation(time, value, *tones)
+    lower = 0.75 * abs(cubic) * low_amplitude ** 2 * high_amplitude
+    upper = 0.75 * abs(cubic) * low_amplitude * high_amplitude ** 2
+    assert db_ratio(found["lower"], lower) == pytest.approx(0, abs=0.1)
+    assert db_ratio(found["upper"], upper) == pytest.approx(0, abs=0.1)
+    first = high_amplitude if reverse else low_amplitude
+    assert db_ratio(found["first"], first) == pytest.approx(0, abs=0.1)
+
+
+def test_product_twice_as_large():
+    small = spectrum.im3_db(spectrum.intermodulation(
+        *two_tone_record(0.25, 0.25, -0.01), LOW_TONE, HIGH_TONE))
+    large = spectrum.im3_db(spectrum.intermodulation(
+        *two_tone_record(0.25, 0.25, -0.02), LOW_TONE, HIGH_TONE))
+    assert large - small == pytest.approx(6.02, abs=0.1)
+
+
+def test_two_tone_record_cut_short_fails():
+    time, value = spectrum.read_record(CASES / "two_tone_short.txt")
+    with pytest.raises(spectrum.SpectrumError, match="whole number of cycles"):
+        spectrum.intermodulation(time, value, LOW_TONE, HIGH_TONE)
+
+
+def test_window_longer_than_the_record_fails():
+    time, value = two_tone_record(0.25, 0.25, -0.01)
+    with pytest.raises(spectrum.SpectrumError, match="needed"):
+        spectrum.intermodulation(time, value, LOW_TONE, HIGH_TONE, duration=20e-6)
+
+
+def test_garbled_two_tone_record_fails():
+    with pytest.raises(spectrum.SpectrumError, match="not a number"):
+        time, value = spectrum.read_record(CASES / "garbled_record.txt")
+        spectrum.intermodulation(time, value, LOW_TONE, HIGH_TONE)
+
+
+def test_two_tone_value_that_is_not_finite_fails():
+    time, value = two_tone_record(0.25, 0.25, -0.01)
+    value[300] = np.inf
+    with pytest.raises(spectrum.SpectrumError, match="finite"):
+        spectrum.intermodulation(time, value, LOW_TONE, HIGH_TONE)
+
+
+def test_tones_too_far_apart_fail():
+    time, value = two_tone_record(0.25, 0.25, -0.01)
+    with pytest.raises(spectrum.SpectrumError, match="above DC"):
+        spectrum.intermodulation(time, value, 1e6, 2.1e6)
+
+
+def test_equal_tones_fail():
+    time, value = two_tone_record(0.25, 0.25, -0.01)
+    with pytest.raises(spectrum.SpectrumError, match="distinct"):
+        spectrum.intermodulation(time, value, LOW_TONE, LOW_TONE)
