@@ -390,13 +390,14 @@ The drawn core's findings are added at the end.
        test of its own.
      - tests/test_layout_tools.py; CI wall time
 
-5. Review of the test logic and the self-test
-=============================================
+5. Review of the test logic, the self-test and the model
+========================================================
 
-The sequencer, its benches and its flow, and the whole-circuit self-test
-were reviewed by the logic bench's own cases, hand mutants of the RTL run
-outside the project, the flow's reports and the selftest bench at the four
-corners.
+The sequencer, its benches and its flow, the whole-circuit self-test and
+the model were reviewed by the logic bench's own cases, hand mutants of the
+RTL run outside the project, the flow's reports, the selftest bench and the
+model bench at the four corners, and block runs at the ff crossing and
+under mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -460,3 +461,27 @@ corners.
      - Not closed. Four times the pair area gives 4.2 dB
        ("CMRR stretch row, attempts").
      - cmrr stretch row (pending)
+   * - 47
+     - The model of the plan, static DC-sweep polynomials for the drive and
+       the Z copy, is 6 to 15 dB off the transistors at tt, ss_cold and
+       ff_cold. At 6 MHz XCAB holds a2 and b2 together, so the drive is less
+       nonlinear than at DC, and the copy has a quadrature part.
+     - Blocks model_thd
+     - The slopes come from AC runs at DC offsets, read at each harmonic's
+       frequency. The static form is still printed beside it.
+     - model_thd row; thd_static_model_dbc printed
+   * - 48
+     - At tt and ff_cold the output THD is the remainder of two terms about
+       12 dB larger and nearly opposite, so 10 degrees of copy phase moves
+       it by 8 dB. The model misses the row at ss_hot (3.74 dB) and ff_cold
+       (4.90 dB).
+     - Blocks model_thd
+     - Not closed (three attempts in "model_thd row, attempts").
+     - model_thd row (pending)
+   * - 49
+     - The THD transient at -80 dBc moves by 1 to 1.5 dB between the default
+       tolerances and reltol 1e-4.
+     - Note
+     - None for the thd row, whose limit is -60 dBc. The model_thd figure at
+       tt and ff_cold carries this uncertainty.
+     - model_thd row

@@ -132,9 +132,18 @@ transistor per device. The stability and headroom benches open the conveyor
 loop, which the drawn core closes, so they run the schematic blocks with the
 drawn core's extracted capacitors on their nets (build/extracted/core_wiring.sp).
 
-Other targets are `make tables` (device tables into build/tables),
-`make extract-rc` (Magic's resistance extraction of the gain network, by hand)
-and `make picture` (doc/layout.png). One bench at one corner is run with
+Other targets are listed in the table below.
+
+| Target | Action |
+|---|---|
+| `make logic` | Icarus bench and reset test of test_control (seconds) |
+| `make flow` | test_control through OpenROAD-flow-scripts on sky130hd into build/flow, with setup and hold slack at the slow and fast corners and the routing and DRC violations (about a minute) |
+| `make model` | The behavioural model on its committed typical-corner parameters (model/parameters_tt.json): THD, IM3 and dynamic range in seconds |
+| `make model-parameters` | The model bench's block simulations at tt, which rewrite model/parameters_tt.json |
+| `make datasheet` | The datasheet plots in doc/plots from a whole `signoff run` (RUN names its folder) |
+| `make tables` | Device tables into build/tables |
+| `make extract-rc` | Magic's resistance extraction of the gain network, by hand |
+| `make picture` | doc/layout.png | One bench at one corner is run with
 `signoff sim`, for example the THD bench at 200 kHz:
 
     signoff sim signoff/kahconveyamp.toml thd --corner tt --at vicm=0.85 --at ftone=2e5
@@ -142,7 +151,8 @@ and `make picture` (doc/layout.png). One bench at one corner is run with
 ## 4. Tools
 
 The project needs ngspice (with d_cosim and Icarus support), Icarus Verilog,
-GNU make, Magic, netgen and KLayout, Python 3.11 with numpy, scipy, pytest,
+GNU make, Magic, netgen, KLayout, OpenROAD with its Yosys and
+OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow when unset in CI), Python 3.11 with numpy, scipy, pytest,
 matplotlib and gdstk, and `signoff`, the project's sign-off command. The
 picture script runs under `$PYTHON_EXE`, whose Python has the klayout module.
 The kit is sky130A under `$PDK_ROOT`.
