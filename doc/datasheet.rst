@@ -157,8 +157,10 @@ C, the first at which START is sampled high.
 
 The thresholds must stay within VCM +/- 0.3 V, where the comparator's
 systematic trip error is below 2 mV. The self-test bench uses the windows
-and forcing current below, which a good part meets with at least 50 mV to
-spare on each side.
+and forcing current below. The mode 10 output follows the absolute value of
+RL, and its window leaves at least 27 mV at each corner (section 5). The
+mode 01 window must hold the output offset, which is 32 mV at 3 sigma (four
+times the input offset), and the comparator offset of 10 mV at 3 sigma.
 
 .. list-table::
    :header-rows: 1
@@ -228,19 +230,316 @@ resistors and capacitors high), ss_hot (1.7 V, 85 C, high) and ff_cold
 5. Performance
 ==============
 
-RESULTS
+The figures below come from `signoff run signoff/kahconveyamp.toml` in the
+`.ci/run` of revision 824e0ab on a clean clone, over the corners of
+section 4. The source column gives what was simulated. Extracted means the
+drawn amplifier_core from its capacitance-only extraction, with bias,
+test_mux and window_comparator as schematics with junction areas and wire
+estimates. Schematic core means the schematic conveyors loaded with the
+drawn core's extracted capacitors, which the loop-gain benches need because
+the drawn core joins X and XS. The specification's limits are given first,
+and the rows of the project's own follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 14 10 16 12
+
+   * - Figure
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Source
+   * - Gain at 1 MHz, 0.85 V input CM
+     - 11.75 to 12.25
+     - 11.835 / 12.195
+     - dB
+     - ss_cold / ss_hot
+     - extracted
+   * - -3 dB bandwidth, worst input CM
+     - at least 25
+     - 40.25
+     - MHz
+     - ss_hot
+     - extracted
+   * - THD at 2 MHz, 1 Vpp out, worst of 11 input CM points
+     - at most -60
+     - -60.58
+     - dBc
+     - ss_cold, 0.35 V
+     - extracted
+   * - Gain over input CM, from its value at 0.85 V
+     - at most 0.3
+     - 0.305 (missed)
+     - dB
+     - ss_cold
+     - extracted
+   * - Input noise at 1 MHz
+     - at most 12
+     - 11.80
+     - nV/rtHz
+     - tt
+     - extracted
+   * - Input offset, 3 sigma of 30 samples
+     - -9 to 9
+     - -7.87 / 7.96
+     - mV
+     - tt
+     - extracted
+   * - Supply current, enabled, self-test idle
+     - at most 3
+     - 2.515
+     - mA
+     - tt
+     - extracted
+   * - THD, typical corner (stretch)
+     - at most -70
+     - -64.26 (missed)
+     - dBc
+     - tt, 0.35 V
+     - extracted
+   * - CMRR at 1 MHz, 30 samples (stretch)
+     - at least 55
+     - 34.58 (missed)
+     - dB
+     - tt, sample 27
+     - extracted
+   * - Whole circuit with logic, gain of 1 MHz
+     - 11.75 to 12.25
+     - 11.853 / 12.187
+     - dB
+     - ss_cold / ss_hot
+     - extracted
+   * - Self-test frame errors
+     - 0
+     - 0
+     -
+     - every corner
+     - extracted
+   * - Phase margin of the conveyor loops
+     - at least 45
+     - 46.53
+     - deg
+     - ff_cold
+     - schematic core
+   * - Start-up to 95 % of the bias current
+     - at most 10
+     - 1.29
+     - us
+     - ss_hot
+     - schematic
+   * - Model THD against the transistors
+     - at most 3
+     - 4.90 (missed)
+     - dB
+     - ff_cold
+     - model
+   * - Logic bench failures, reset-test unknowns
+     - 0
+     - 0, 0
+     -
+     -
+     - RTL
+   * - Setup and hold slack, slow and fast, 5 % derate
+     - at least 0
+     - 9.504, 0.144
+     - ns
+     -
+     - routed
+   * - Routing and DRC violations of the logic
+     - 0
+     - 0
+     -
+     -
+     - routed
+   * - Quiescent X current J
+     - at least 150
+     - 152.6
+     - uA
+     - ss_cold
+     - schematic core
+   * - THD at ff, 1.7 V, 85 C
+     - at most -60
+     - -44.78 (missed)
+     - dBc
+     - 1.35 V input CM
+     - extracted
+   * - Input switch on-resistance
+     - at most 70
+     - 61.2
+     - Ohm
+     - ss_cold
+     - schematic
+   * - Comparator load on each output
+     - at most 100
+     - 65.4
+     - fF
+     - ss_hot
+     - schematic
+   * - Comparator trip offset, 3 sigma at VCM +/- 0.3 V
+     - -10 to 10
+     - 9.20 / -9.53
+     - mV
+     - tt
+     - schematic
+
+The amplifier is not signed off: the run's verdict is SIGNOFF OPEN, and the
+missed rows stand on the project's pending list with their recorded
+attempts. The drawn core alone is signed off in the same run (SIGNOFF PASS:
+DRC clean in Magic and KLayout, LVS match, gain of the core alone 12.003 to
+12.233 dB).
+
+The self-test bench measured the outputs below in the first run of the
+self-test, which show the margins of the windows of section 3.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Mode 10 output for 50 uA (mV)
+     - -118.5
+     - -126.9
+     - -139.4
+     - -97.4
+   * - Mode 11 test bus for 50 mV in (mV)
+     - 202.5
+     - 195.4
+     - 203.5
+     - 200.1
+   * - READY after EN (us)
+     - 1.25
+     - 2.23
+     - 1.58
+     - 0.99
 
 6. Curves
 =========
 
-CURVES
+The curves below are drawn by `make datasheet` (doc/plots.py) from the
+folder of the sign-off run named on each plot. Gain and THD are on the
+extracted core, with bias, test_mux and window_comparator as schematics.
+
+.. figure:: plots/gain.png
+
+   Differential gain against frequency at 0.85 V input CM, four corners.
+
+.. figure:: plots/thd.png
+
+   THD at 2 MHz and 1 V peak-to-peak differential output against input
+   common mode, four corners. The dotted line is the specification's
+   -60 dBc.
+
+.. figure:: plots/noise.png
+
+   Input-referred noise density at tt and 0.85 V input CM, source
+   resistors noiseless (.noise).
+
+.. figure:: plots/model.png
+
+   THD at 2 MHz and 0.85 V input CM from the model and from the transistor
+   transient of the same model bench run, four corners.
 
 7. Model
 ========
 
-MODEL
+The Python model (model/amplifier.py) holds the gain error, a two-pole
+output response, the noise density and the two distortion mechanisms of the
+conveyor. The X follower error is the nonlinear part of the output-stage
+drive divided by the complex loop gain at each harmonic's own frequency, so
+that it rises as T falls. The Z copy adds its own nonlinear part, and the
+two are added as phasors before the output response. Both are taken as
+slopes of each order from AC runs at DC offsets of the differential input,
+read at the harmonic's frequency, because at 6 MHz the output gates move
+together through XCAB and the drive is less nonlinear than at DC. The model
+runs on records of 2^19 samples with 1 kHz bins, so THD, two-tone IM3 and
+dynamic range come from one spectrum code.
+
+The model bench takes every parameter from block runs at the same corner:
+the operating point, the AC response, AC runs at DC offsets, double
+injection between X and XS, and .noise. It then runs the THD transient at
+2 MHz and 0.85 V input CM, which the model never reads, and prints the
+difference. `make model` runs the model alone on the typical-corner
+parameters in model/parameters_tt.json, which `make model-parameters`
+writes.
+
+The model's figures at each corner are listed below, from the model bench
+of the same run. IM3 is the larger product of two tones at 1.9 and 2.1 MHz
+that together reach 1 V peak-to-peak at the output, against the larger
+tone. Dynamic range is the full-scale tone over the white input noise at
+the .noise density, shaped by the output response, from DC to 262 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (model)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - THD at 2 MHz, model (dBc)
+     - -81.8
+     - -61.9
+     - -69.4
+     - -77.0
+   * - THD at 2 MHz, transistors (dBc)
+     - -79.4
+     - -61.3
+     - -65.7
+     - -81.9
+   * - Difference (dB)
+     - 2.44
+     - 0.58
+     - 3.74
+     - 4.90
+   * - IM3 (dBc)
+     - -79.4
+     - -65.9
+     - -71.8
+     - -85.4
+   * - Dynamic range (dB)
+     - 59.5
+     - 61.2
+     - 58.5
+     - 60.5
+   * - Gain error at 1 MHz (dB)
+     - 0.11
+     - -0.21
+     - 0.15
+     - 0.01
+   * - Output pole pair (MHz)
+     - 75.7
+     - 63.0
+     - 65.8
+     - 88.9
+   * - Loop gain at 6 MHz
+     - 18.6
+     - 15.1
+     - 16.5
+     - 21.1
+
+The model meets its 3 dB agreement at tt and ss_cold and misses it at
+ss_hot and ff_cold. There the output THD is the small remainder of the X
+follower and Z copy terms, which are about 12 dB larger and nearly
+opposite, and the copy term from runs at fixed DC points is small and lags.
+Figures of the model at those corners are estimates to within about 5 dB.
 
 8. Layout
 =========
 
-LAYOUT
+amplifier_core is drawn by layout/core.py with gdstk and measures 639 by
+468 um. The two conveyors are mirrored about the gain network, whose
+resistor array sits above the stacked 80 pF CCM bank. Each input pair is a
+common-centroid quad and each X device is interdigitated with its Z copy.
+The core is DRC clean in Magic and KLayout and matches its schematic in
+netgen, and every row marked extracted runs its capacitance-only extraction
+with the fingers of each device joined.
+
+.. figure:: layout.png
+
+   amplifier_core (`make picture`).
