@@ -50,15 +50,19 @@ The files are listed in the table below.
 
 The table below is the specification table of `signoff run
 signoff/kahconveyamp.toml` (signoff 1.6c) in the `.ci/run` of revision
-08a5408 on a clean clone with an empty HOME, over the corners tt, ss_cold, ss_hot and
-ff_cold. amplifier_core (both conveyors and the gain network) is simulated
-extracted from its drawn layout, with capacitance only and its fingers
-joined; bias, test_mux and window_comparator are still schematic netlists
-with junction areas and estimated wire loads, so signoff prints every row as
-met or missed on the schematic. The stability, class_ab_current and
-loop_oscillations rows open the conveyor loop, which the drawn core closes,
-so they run the schematic transistors of the core with its extracted
-capacitors. Rows that are missed or not built stand in signoff/pending.
+824e0ab on a clean clone with an empty HOME, over the corners tt, ss_cold,
+ss_hot and ff_cold. amplifier_core (both conveyors and the gain network) is
+simulated extracted from its drawn layout, with capacitance only and its
+fingers joined; bias, test_mux and window_comparator are still schematic
+netlists with junction areas and estimated wire loads, so signoff prints
+every row as met or missed on the schematic. The stability, class_ab_current
+and loop_oscillations rows open the conveyor loop, which the drawn core
+closes, so they run the schematic transistors of the core with its extracted
+capacitors. model_thd compares the Python model with a transistor transient
+of the same bench run. The logic rows run the RTL in Icarus and the routed
+test_control from OpenROAD-flow-scripts, once each. Rows that are missed
+stand in signoff/pending with their recorded attempts, and the datasheet
+gives the figures with their curves.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -73,15 +77,15 @@ capacitors. Rows that are missed or not built stand in signoff/pending.
 | cmrr | at least 55 | 34.577 | dB | tt sample 27 | missed (stretch) |
 | function_tt | at least 11.75, at most 12.25 | 12.148 | dB | tt | met |
 | function | at least 11.75, at most 12.25 | 12.187 | dB | ss_hot | met |
-| selftest | at most 0 |  |  |  | not measured |
+| selftest | at most 0 | 0 |  | every corner | met |
 | stability | at least 45 | 46.527 | deg | ff_cold | met |
 | startup | at most 10 | 1.2858 | us | ss_hot | met |
-| model_thd | at most 3 |  | dB |  | not measured |
-| logic_bench | at most 0 |  |  |  | not measured |
-| logic_reset | at most 0 |  |  |  | not measured |
-| setup_slack | at least 0 |  | ns |  | not measured |
-| hold_slack | at least 0 |  | ns |  | not measured |
-| route_violations | at most 0 |  |  |  | not measured |
+| model_thd | at most 3 | 4.8966 | dB | ff_cold | missed (model) |
+| logic_bench | at most 0 | 0 |  | tt (RTL, once) | met |
+| logic_reset | at most 0 | 0 |  | tt (RTL, once) | met |
+| setup_slack | at least 0 | 9.5038 | ns | slow and fast, once | met |
+| hold_slack | at least 0 | 0.1441 | ns | slow and fast, once | met |
+| route_violations | at most 0 | 0 |  | once | met |
 | power_on_mode | at most 0 | 0 |  | tt | met |
 | class_ab_current | at least 150 | 152.56 | uA | ss_cold | met |
 | loop_oscillations | at most 0 | 0 |  | tt | met |
@@ -96,7 +100,10 @@ capacitors. Rows that are missed or not built stand in signoff/pending.
 
 power_on_mode and the rows below it are the project's own. The amplifier is
 not signed off: the verdict is SIGNOFF OPEN, with every failing row on the
-pending list.
+pending list. Its three planted faults are each caught: the cut start-up
+leg of the bias block by the startup row, a beta-multiplier resistor unit
+left out by the supply_current row, and two swapped frame bits by the
+logic_bench row. The whole `.ci/run` took 9 min 6 s of wall time.
 
 The drawn core is signed off on its own by `signoff run
 signoff/amplifier_core.toml` in the same run: Magic and KLayout DRC clean,
