@@ -427,3 +427,36 @@ halved. The 0.35 um bias resistors carried their rpm at the poly width, under
 the 1.27 um minimum (rpm.1a); the rpm and psdm now flank the bar to that
 width, which also moved the tap strips 0.5 um clear of them.
 
+
+5. Self-test and model
+======================
+
+5.1 Self-test inside the settle window
+--------------------------------------
+
+The self-test bench's first START edge sat 14 us after EN, and at tt the
+first self-test did not start. The settle count of 128 clocks begins when
+READY rises, which the bias block holds back by 1.0 to 2.2 us after EN, and
+then passes through the two-flop reset synchroniser. The first edge now comes
+at 20 us, and the bench prints the time of READY at each corner.
+
+5.2 Static model of the distortion
+----------------------------------
+
+The model first took the drive and the Z copy as static polynomials from a
+DC sweep. It was 6 to 15 dB off the transistor THD at tt, ss_cold and
+ff_cold. XCAB holds a2 and b2 together above a few MHz, so the drive at the
+third harmonic is less nonlinear than at DC, and the copy gains a quadrature
+part. The slopes are now read from AC runs at DC offsets at each harmonic's
+frequency. The row still misses at ss_hot and ff_cold, where the output is
+the small remainder of two nearly opposite terms.
+
+5.3 THD at the ff crossing
+--------------------------
+
+The THD at ff, 1.7 V and 85 C with resistors low is -44.8 dBc at 1.35 V input
+CM, and the X node carries only -72 dBc there. At that CM the X node peaks
+at 1.475 V, so the X PMOS has 0.225 V across it while its Z copy has the
+cascode's drop, and the copy expands on its peak. A shorter Z cascode bias
+resistor, a wider Z cascode and wider X and Z PMOS did not close it. The
+row stays pending.
