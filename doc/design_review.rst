@@ -54,7 +54,7 @@ The findings of the first review are listed below.
      - J is 150 uA, set by the 1/15 replicas of the class-AB stacks. The Z
        cascodes still run short of headroom at the top of the swing, which
        is one cause of the distortion now measured (design notes 1.5).
-     - thd bench at 11 input CM points, thd row (pending)
+     - thd bench at 11 input CM points, thd row (met, -60.6 dBc worst)
    * - 4
      - Input pair hand-over inside the signal swing, with a possible dead
        band at ss_cold.
@@ -68,7 +68,7 @@ The findings of the first review are listed below.
        0.05 uA/um for the PMOS at gm/ID 18 (about 2000 um for 100 uA),
        and equal gm/ID keeps the loop bandwidth close at both ends of the
        range (design notes 1.4).
-     - thd and cm_flatness rows at every corner (both pending)
+     - thd row (met) and cm_flatness row (pending) at every corner
    * - 5
      - Class-AB bias stacks do not fit in 1.7 V at ss_cold when the stacked
        PMOS share the VDD well.
@@ -101,10 +101,10 @@ The findings of the first review are listed below.
    * - 9
      - Self-test before the bias settles, and a frame without a clear start.
      - Minor
-     - The rule (START ignored for 128 cycles after EN, edge detector reset
-       to 1, preamble 0, 0) belongs to the self-test sequencer, which is
-       not built yet.
-     - selftest row and logic bench (pending)
+     - START ignored for 128 cycles after reset release, edge detector
+       and START synchroniser reset to 1, preamble 0, 0 (test_control).
+     - logic_bench row (START held through reset, START inside the
+       window); selftest row, START high while EN rises, every corner
    * - 10
      - CI time over the 30-minute aim.
      - Minor
@@ -140,10 +140,11 @@ The three cases below were read from the plan and the specification.
        capacitance-only extraction, and 12.5 Ohm a side moves the gain to
        11.69 dB.
      - Blocks gain on silicon
-     - XS joins X at the RG terminals in amplifier_core. Extraction with
-       resistance on the X, CT, Z and RL nets belongs to the layout, which
-       is not drawn yet.
-     - gain row on the extracted core (pending with the layout)
+     - XS joins X at the RG terminals in amplifier_core. The straps in
+       series with RG and RL are drawn wide, and Magic's resistance
+       extraction of the drawn gain network records them by hand.
+     - gain row on the extracted core; `make extract-rc` on the gain
+       network (0.555 Ohm at most, design notes 4.5)
    * - 13
      - The self-test passes with a dead analog test bus, because mode 11
        watches OUTP - OUTN ahead of the bus switches, and no planted result
@@ -292,8 +293,10 @@ The findings of the review of the first circuit are listed below.
    * - 28
      - A model that divides by T at the fundamental is 9.5 dB optimistic.
      - Blocks model_thd
-     - Belongs to the model, which is not built yet.
-     - model_thd row (pending)
+     - The model divides the drive's terms by the complex T at each
+       harmonic's frequency and adds them to the copy's as phasors.
+     - model_thd row (pending); the first-circuit pattern test of the
+       model, which the T-at-fundamental variant fails
 
 4. Review of the rework
 ======================

@@ -13,6 +13,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.spectrum import SpectrumError, read_record  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 
@@ -34,23 +37,6 @@ def read_values(spec):
     if not rows or "row" not in rows[0]:
         raise RunError(f"{path} holds no rows")
     return rows
-
-
-def read_columns(path):
-    if not path.is_file():
-        raise RunError(f"{path} not found")
-    pairs = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            pairs.append((float(words[0]), float(words[1])))
-        except (ValueError, IndexError):
-            raise RunError(f"{path}:{number}: not two numbers") from None
-    if len(pairs) < 2:
-        raise RunError(f"{path} holds {len(pairs)} points")
-    return [p[0] for p in pairs], [p[1] for p in pairs]
 
 
 def corner_folder(spec, bench, corner, name):
@@ -88,7 +74,7 @@ def save(figure, path, label):
 def gain_plot(spec, out, label):
     figure, axes = new_figure()
     for corner in CORNERS:
-        frequency, gain = read_columns(corner_folder(spec, "ac", corner, "ac_gain.txt"))
+        frequency, gain = read_record(corner_folder(spec, "ac", corner, "ac_gain.txt"))
         axes.semilogx(frequency, gain, color=COLOURS[corner], label=corner)
     axes.axhline(12.0 - 3.0, color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel("Frequency (Hz)")
@@ -126,7 +112,7 @@ def thd_plot(values, out, label):
 
 def noise_plot(spec, out, label):
     figure, axes = new_figure()
-    frequency, density = read_columns(corner_folder(spec, "noise", "tt", "noise_density.txt"))
+    frequency, density = read_record(corner_folder(spec, "noise", "tt", "noise_density.txt"))
     axes.loglog(frequency, density, color=COLOURS["tt"], label="tt")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Input noise (nV/rtHz)")
@@ -170,7 +156,7 @@ def main(argv=None):
         thd_plot(values, options.out, options.label)
         noise_plot(spec, options.out, options.label)
         model_plot(spec, options.out, options.label)
-    except (RunError, OSError, ValueError) as error:
+    except (RunError, SpectrumError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

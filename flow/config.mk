@@ -32,7 +32,8 @@ export HOLD_SLACK_MARGIN = 0.15
 # Floorplan and placement
 # ----------------------------------------------------------------------------
 
-# Sized for the full self-test sequencer, about a hundred flip-flops.
+# A fixed die, of which the 157 cells after synthesis (43 flip-flops) fill
+# about a fifth.
 export DIE_AREA      = 0 0 120 120
 export CORE_AREA     = 10 10 110 110
 export PLACE_DENSITY = 0.55
