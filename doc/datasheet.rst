@@ -120,9 +120,11 @@ break before they make.
      - 4·(V(INP) - V(INN))
 
 Outside the self-test PASS is the synchronised window result, high when
-V(OUTP) - V(OUTN) lies inside the window. EN or the bias block's READY low
-resets the logic without a clock, returns it to normal mode and opens every
-switch but the input switches.
+V(OUTP) - V(OUTN) lies inside the window. After EN rises, PASS follows the
+window only once the comparator has settled, which can take nearly the 128
+clocks for which START is ignored. EN or the bias block's READY low resets
+the logic without a clock, returns it to normal mode and opens every switch
+but the input switches.
 
 3.2 Self-test
 -------------
@@ -155,12 +157,17 @@ C, the first at which START is sampled high.
      - PASS holds r01 AND r10 AND r11 while START is high, then returns to
        the live window result
 
-The thresholds must stay within VCM +/- 0.3 V, where the comparator's
-systematic trip error is below 2 mV. The self-test bench uses the windows
-and forcing current below. The mode 10 output follows the absolute value of
-RL, and its window leaves at least 27 mV at each corner (section 5). The
-mode 01 window must hold the output offset, which is 32 mV at 3 sigma (four
-times the input offset), and the comparator offset of 10 mV at 3 sigma.
+The thresholds must stay within VCM +/- 0.3 V. The comparator's systematic
+trip error is below 2 mV with a 10 uA reference at the sign-off corners.
+The bias block's reference is higher at ff, 1.7 V and 85 C, where the trip
+points move by tens of millivolts. The self-test bench uses the windows and
+forcing current below. The mode 10 output follows the absolute value of
+RL, and its window leaves at least 27 mV at each corner (section 5). Mode
+10 ties Y to VCM as mode 01 does, so its output carries the same output
+offset and comparator offset. The 27 mV does not hold these offsets, so
+with this window some good parts fail mode 10 at ff_cold. The mode 01
+window must hold the output offset, which is 32 mV at 3 sigma (four times
+the input offset), and the comparator offset of 10 mV at 3 sigma.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +229,14 @@ The amplifier is specified over the conditions below.
    * - VTHH, VTHL
      - VCM +/- 0.3 V
      -
+   * - VCM source
+     - at most 10 Ohm. In mode 01 a source of a few hundred ohms makes the
+       amplifier oscillate
+     -
+   * - ATBP, ATBN load in mode 10
+     - at most 5 pF and 1 MOhm each. A tester pin of tens of picofarads
+       makes mode 10 oscillate
+     -
 
 The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C,
 resistors and capacitors high), ss_hot (1.7 V, 85 C, high) and ff_cold
@@ -272,7 +287,7 @@ and the rows of the project's own follow.
      - at most 0.3
      - 0.305 (missed)
      - dB
-     - ss_cold
+     - ss_cold; 0.327 at ff, 1.7 V, 85 C
      - extracted
    * - Input noise at 1 MHz
      - at most 12
@@ -358,7 +373,7 @@ and the rows of the project's own follow.
      - uA
      - ss_cold
      - schematic core
-   * - THD at ff, 1.7 V, 85 C
+   * - THD at ff, 1.7 V, 85 C, with VCM at 0.95 V
      - at most -60
      - -44.78 (missed)
      - dBc

@@ -488,3 +488,10 @@ under mismatch.
      - None for the thd row, whose limit is -60 dBc. The model_thd figure at
        tt and ff_cold carries this uncertainty.
      - model_thd row
+   * - 50
+     - The datasheet omitted the VCM source and test-bus loads that keep
+       modes 01 and 10 stable, PASS settling after EN, the comparator trip
+       error with the bias reference, and two missed rows' worst cases.
+     - Note
+     - Stated in datasheet, README and pending list.
+     - selftest bench loads

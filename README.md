@@ -69,7 +69,7 @@ gives the figures with their curves.
 | gain | at least 11.75, at most 12.25 | 12.195 | dB | ss_hot | met |
 | bandwidth | at least 25 | 40.25 | MHz | ss_hot | met |
 | thd | at most -60 | -60.576 | dBc | ss_cold vicm=0.35 | met |
-| cm_flatness | at most 0.3 | 0.30513 | dB | ss_cold | missed |
+| cm_flatness | at most 0.3 | 0.30513 | dB | ss_cold (0.327 at ff, 1.7 V, 85 C, a crossing of the ranges) | missed |
 | noise | at most 12 | 11.798 | nV/rtHz | tt | met |
 | offset | at least -9, at most 9 | 7.9562 | mV | tt, 3sigma of 30 samples | met |
 | supply_current | at most 3 | 2.5151 | mA | tt | met |
@@ -90,7 +90,7 @@ gives the figures with their curves.
 | class_ab_current | at least 150 | 152.56 | uA | ss_cold | met |
 | loop_oscillations | at most 0 | 0 |  | tt | met |
 | input_switch_ron | at most 70 | 61.241 | Ohm | ss_cold | met |
-| thd_ff_hot_low_vdd | at most -60 | -44.78 | dBc | ff_cold temp=85 vdd=1.7 vicm=1.35 | missed |
+| thd_ff_hot_low_vdd | at most -60 | -44.78 | dBc | ff_cold temp=85 vdd=1.7 vicm=1.35, with VCM at 0.95 V | missed |
 | comparator_load_outp | at most 100 | 65.443 | fF | ss_hot | met |
 | comparator_load_outn | at most 100 | 65.443 | fF | ss_hot | met |
 | comparator_load_match | at least -10, at most 10 | -5.8675 | fF | ss_hot | met |
