@@ -9,7 +9,9 @@
 
 .param vicm={vdd/2}
 
-xdut  y1 y2 x1 x2 outp outn vcm ib1 ib2 vdd 0 amplifier_core
+* EN is tied to VDD
+
+xdut  y1 y2 x1 x2 outp outn vcm ib1 ib2 vdd vdd 0 amplifier_core
 
 * supplies
 vdd   vdd   0     {vdd}

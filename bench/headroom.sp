@@ -24,8 +24,8 @@ rsn    sn     inn    100
 * ------------------------------------------------------------------ analog top
 xbias  en ready ib1 ib2 ibc vdd 0 bias
 xmux   inp inn vcm y1 y2 x1 x2 outp outn atbp atbn selin selvcm selmir selbus vdd 0 test_mux
-xc1    y1 x1 x1 outp ib1 vcm vdd 0 conveyor
-xc2    y2 x2 x2 outn ib2 vcm vdd 0 conveyor
+xc1    y1 x1 x1 outp ib1 vcm en vdd 0 conveyor
+xc2    y2 x2 x2 outn ib2 vcm en vdd 0 conveyor
 xg     x1 x2 outp outn vcm 0 gain_network
 xcomp  outp outn vthh vthl vcm ibc en high low vdd 0 window_comparator
 

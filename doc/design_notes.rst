@@ -460,3 +460,17 @@ at 1.475 V, so the X PMOS has 0.225 V across it while its Z copy has the
 cascode's drop, and the copy expands on its peak. A shorter Z cascode bias
 resistor, a wider Z cascode and wider X and Z PMOS did not close it. The
 row stays pending.
+
+5.4 Conveyor gates with EN low
+------------------------------
+
+With EN low the bias block held its own gates at the rails and stopped IB1
+and IB2, but the conveyors had no power-down of their own. Their output
+gates a2 and b2, the mirror gate b1 and the floating-control gates had no
+DC path, so they kept what a supply ramp or the last operation left on
+their capacitors. The powerdown bench at tt on revision c63628c read
+0.796 mA 55 us after a ramp with EN low and 0.252 mA 55 us after EN fell.
+The operating point, which settles floating nodes through gmin, gave 2.2 uA
+and hid it. Each conveyor now has an EN
+inverter and 16 switches that hold every gate at a rail, the P gates at VDD
+and the N gates at VSS, drawn in the rows of the nodes they hold.

@@ -495,3 +495,9 @@ under mismatch.
      - Note
      - Stated in datasheet, README and pending list.
      - selftest bench loads
+   * - 51
+     - With EN low the conveyor gates floated on their capacitors, so
+       0.25 to 1.06 mA flowed after a ramp or after operation.
+     - Blocks the enable
+     - EN inverter and switches hold every conveyor gate at a rail.
+     - powerdown bench; supply_current_off row (project's own)

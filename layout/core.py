@@ -620,7 +620,7 @@ RISER_SPAN   = 20.0     # strap length served by one riser
 # wide nets: track and spine width
 WIDE = {"VDD": 2.0, "VSS": 2.0, "X": 0.8, "XS": 0.5, "Z": 0.8}
 
-PORTS = ["Y", "XS", "X", "Z", "IB", "VCM", "VDD", "VSS"]
+PORTS = ["Y", "XS", "X", "Z", "IB", "VCM", "EN", "VDD", "VSS"]
 
 # pin side: up into the channel above, down into the one below
 SIDE = {"source": "up", "upper": "up", "left": "up", "right": "up", "top": "down", "drain": "down",
@@ -737,6 +737,7 @@ def conveyor_rows():
     # width, and none of them is mirrored from a device of another finger
     # width, because the kit's models are binned by the finger's width.
     nch, pch = "nfet_01v8_lvt", "pfet_01v8_lvt"
+    snch, spch = "nfet_01v8", "pfet_01v8"
     std = lambda d, s, g: {"drain": d, "source": s, "gate": g}
     split = lambda d, u, s, g: {"drain": d, "upper": u, "source": s, "gate": g}
     xz_pattern = lambda fingers: tuple(c for c in range(1, fingers + 1, 2) if (c // 2) % 2 == 0)
@@ -755,12 +756,26 @@ def conveyor_rows():
         # floating PMOS, each in the well of its source
         [(("n", "sp1"), [("XMSP2", mos_cell(pch, 8.0, 0.5, 4), std("vabp", "sp1", "vabp"))]),
          (("n", "a1"),  [("XMFP1", mos_cell(pch, 8.0, 0.5, 4), std("b1", "a1", "vabp"))]),
-         (("n", "a2"),  [("XMFP2", mos_cell(pch, 8.0, 0.5, 4), std("b2", "a2", "vabp"))])],
+         (("n", "a2"),  [("XMFP2", mos_cell(pch, 8.0, 0.5, 4), std("b2", "a2", "vabp"))]),
+         # power-down switches and the EN inverter, beside the nodes they hold
+         (("n", "VDD"), [
+            ("XMIP",  mos_cell(spch, 0.84, 0.5, 2), std("enb", "VDD", "EN")),
+            ("XSA2",  mos_cell(spch, 0.42, 0.5, 2), std("a2", "VDD", "EN")),
+            ("XSABP", mos_cell(spch, 0.42, 0.5, 2), std("vabp", "VDD", "EN")),
+            ("XSSP1", mos_cell(spch, 0.42, 0.5, 2), std("sp1", "VDD", "EN")),
+        ])],
         # floating NMOS in isolated p-wells on their sources
         [(("iso", ""), [
             ("XMSN2", nmos_isolated(nch, 3.2, 0.5, 2), {"drain": "vabn", "source": "sn1", "gate": "vabn", "well": "VDD"}),
             ("XMFN1", nmos_isolated(nch, 3.2, 0.5, 2), {"drain": "a1", "source": "b1", "gate": "vabn", "well": "VDD"}),
             ("XMFN2", nmos_isolated(nch, 3.2, 0.5, 2), {"drain": "a2", "source": "b2", "gate": "vabn", "well": "VDD"}),
+        ]),
+         (("p", "VSS"), [
+            ("XMIN",  mos_cell(snch, 0.42, 0.5, 2), std("enb", "VSS", "EN")),
+            ("XSB2",  mos_cell(snch, 0.42, 0.5, 2), std("b2", "VSS", "enb")),
+            ("XSB1",  mos_cell(snch, 0.42, 0.5, 2), std("b1", "VSS", "enb")),
+            ("XSABN", mos_cell(snch, 0.42, 0.5, 2), std("vabn", "VSS", "enb")),
+            ("XSSN1", mos_cell(snch, 0.42, 0.5, 2), std("sn1", "VSS", "enb")),
         ])],
         # N folds and the tail sinks
         [(("p", "VSS"), [
@@ -825,6 +840,11 @@ def conveyor_rows():
             ("XMB11", mos_cell(pch, 12.0, 1, 1),    std("vzn", "VDD", "vbp")),
             ("XMSN3", mos_cell(pch, 12.0, 1, 2),   std("vabn", "VDD", "vbp")),
             ("XMB4",  mos_cell(pch, 5.0, 1, 1),    std("vbpf", "VDD", "vbpf")),
+            ("XSBP",  mos_cell(spch, 0.42, 0.5, 2), std("vbp", "VDD", "EN")),
+            ("XSBPF", mos_cell(spch, 0.42, 0.5, 2), std("vbpf", "VDD", "EN")),
+            ("XSCP",  mos_cell(spch, 0.42, 0.5, 2), std("vcp", "VDD", "EN")),
+            ("XSZP",  mos_cell(spch, 0.42, 0.5, 2), std("vzp", "VDD", "EN")),
+            ("XSPD",  mos_cell(spch, 0.42, 0.5, 2), std("cp", "VDD", "EN")),
         ])],
         [(("p", "VSS"), [
             ("XMB0",  mos_cell(nch, 3.5, 1, 1),  std("IB", "VSS", "IB")),
@@ -835,6 +855,10 @@ def conveyor_rows():
             ("XMSP3", mos_cell(nch, 3.5, 1, 2),   std("vabp", "VSS", "IB")),
             ("XMB14", mos_cell(nch, 12.5, 1, 16), std("znr", "VSS", "znr")),
             ("XMB15", mos_cell(nch, 12.5, 1, 16), std("cnr", "VSS", "cnr")),
+            ("XSIB",  mos_cell(snch, 0.42, 0.5, 2), std("IB", "VSS", "enb")),
+            ("XSCN",  mos_cell(snch, 0.42, 0.5, 2), std("vcn", "VSS", "enb")),
+            ("XSZN",  mos_cell(snch, 0.42, 0.5, 2), std("vzn", "VSS", "enb")),
+            ("XSSW",  mos_cell(snch, 0.42, 0.5, 2), std("sw", "VSS", "enb")),
         ])],
         # bias resistors
         [(("p", "VSS"), [
@@ -1082,7 +1106,7 @@ def amplifier_core():
     # array climb to its pins, which they reach on met3. X and XS land on
     # the X pin apart, so that XS senses X at the resistor heads.
     bus_top = min(box[1] for box in spines.values()) - 1.0
-    order = ["VDD", "VSS", "VCM", "X1", "XS1", "Z1", "X2", "XS2", "Z2"]
+    order = ["VDD", "VSS", "VCM", "X1", "XS1", "Z1", "X2", "XS2", "Z2", "EN"]
     bus_y = {net: bus_top - index * BUS_PITCH for index, net in enumerate(order)}
 
     def bus(net, x0, x1):
@@ -1135,14 +1159,15 @@ def amplifier_core():
                 target = (target[0], middle - 4.0, target[2], middle + 4.0)
             drop(net, x_drop, target, None, plated=net == "VSS")
         down_to_bus(s["VDD"], "VDD")
+        down_to_bus(s["EN"], "EN")
 
-    # power and VCM runs span both conveyors
-    for net in ("VDD", "VSS", "VCM"):
+    # power, VCM and EN runs span both conveyors
+    for net in ("VDD", "VSS", "VCM", "EN"):
         xs = [(sides[n]["spines"][net][0] + sides[n]["spines"][net][2]) / 2 for n in sides]
         labels[net] = bus(net, min(xs), max(xs))
 
     # ------------------------------------------------------------------ ports
-    names = {"X1": "X1", "X2": "X2", "Z1": "OUTP", "Z2": "OUTN", "VDD": "VDD", "VSS": "VSS", "VCM": "VCM"}
+    names = {"X1": "X1", "X2": "X2", "Z1": "OUTP", "Z2": "OUTN", "VDD": "VDD", "VSS": "VSS", "VCM": "VCM", "EN": "EN"}
     for key, port in names.items():
         label(cell, "met3", port, *centre(labels[key]))
     for name, side in sides.items():

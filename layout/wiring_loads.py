@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 PORTS = {"Y1": "y1", "Y2": "y2", "X1": "x1", "X2": "x2", "OUTP": "outp", "OUTN": "outn",
-         "VCM": "vcm", "IB1": "ib1", "IB2": "ib2", "VDD": "vdd", "VSS": "0"}
+         "VCM": "vcm", "IB1": "ib1", "IB2": "ib2", "EN": "en", "VDD": "vdd", "VSS": "0"}
 BLOCKS = ("xc1_", "xc2_", "xg_")
 
 

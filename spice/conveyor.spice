@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * Sizes cite the gm/ID tables of make tables (W in um, density in uA/um).
 
-.subckt conveyor Y XS X Z IB VCM VDD VSS
+.subckt conveyor Y XS X Z IB VCM EN VDD VSS
 
 * ------------------------------------------------------------------ bias
 * IB brings 10 uA from the bias block
@@ -99,6 +99,31 @@ XMZP   zp    a2    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=452.3  l=1    nf=31
 XMZPC  Z     vzp   zp    VDD   sky130_fd_pr__pfet_01v8_lvt w=600    l=0.5  nf=31 ad=89.81 as=89.81 pd=628.6 ps=628.6  $ 0.65 uA/um at the peak: Vdsat 0.10
 XMZN   zn    b2    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=130.1  l=1    nf=31 ad=19.47 as=19.47 pd=143.6 ps=143.6
 XMZNC  Z     vzn   zn    VSS   sky130_fd_pr__nfet_01v8_lvt w=200    l=0.5  nf=31 ad=29.94 as=29.94 pd=215.7 ps=215.7  $ 2 uA/um at the peak: Vdsat 0.10
+
+* ------------------------------------------------------------------ power-down
+* EN low holds every gate of the cell at a rail, the P gates at VDD and the
+* N gates at VSS, so that no device conducts and no node is left on its
+* capacitors. Standard-threshold switches of two 0.42 um fingers at L 0.5
+* (the shortest whose pins the drawn rows can reach) leak picoamperes when
+* open and empty a2, the largest node at about 10 pF, in under 0.1 us.
+XMIN   enb   EN    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ EN inverter
+XMIP   enb   EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.68 l=0.5  nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+XSA2   a2    EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ X and Z PMOS off
+XSABP  vabp  EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ floating PMOS off
+XSSP1  sp1   EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XSBP   vbp   EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ tail and P sources off
+XSBPF  vbpf  EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ fold sources off
+XSCP   vcp   EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ P cascodes off
+XSZP   vzp   EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XSPD   cp    EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ current return off
+XSB2   b2    enb   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ X and Z NMOS off
+XSB1   b1    enb   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ mirror off
+XSABN  vabn  enb   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ floating NMOS off
+XSSN1  sn1   enb   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XSIB   IB    enb   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ N sources off
+XSCN   vcn   enb   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ N cascodes off
+XSZN   vzn   enb   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XSSW   sw    enb   VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ N tail off
 
 * ------------------------------------------------------------------ compensation
 * The output gates are the dominant node. XCAB holds a2 and b2 together

@@ -9,7 +9,7 @@
 
 XBIAS EN READY IB1 IB2 IBC VDD VSS bias
 XMUX  INP INN VCM Y1 Y2 X1 X2 OUTP OUTN ATBP ATBN SEL_IN SEL_VCM SEL_MIRROR SEL_BUS VDD VSS test_mux
-XCORE Y1 Y2 X1 X2 OUTP OUTN VCM IB1 IB2 VDD VSS amplifier_core
+XCORE Y1 Y2 X1 X2 OUTP OUTN VCM IB1 IB2 EN VDD VSS amplifier_core
 XCOMP OUTP OUTN VTHH VTHL VCM IBC EN HIGH LOW VDD VSS window_comparator
 
 * wire estimates
