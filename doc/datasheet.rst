@@ -373,6 +373,12 @@ and the rows of the project's own follow.
      - uA
      - ss_cold
      - schematic core
+   * - THD at ff, 1.9 V, 85 C, worst of 11 input CM points
+     - at most -60
+     - -56.64 (missed)
+     - dBc
+     - 0.35 V input CM
+     - extracted
    * - THD at ff, 1.7 V, 85 C, with VCM at 0.95 V
      - at most -60
      - -44.78 (missed)

@@ -501,3 +501,10 @@ under mismatch.
      - Blocks the enable
      - EN inverter and switches hold every conveyor gate at a rail.
      - powerdown bench; supply_current_off row (project's own)
+   * - 52
+     - At ff, 1.9 V, 85 C and 0.35 V input CM the Z NMOS copy expands
+       near the knee at the X trough: -56.6 dBc.
+     - Blocks THD at a crossing
+     - Not closed; the NMOS W/L trades it against the noise row
+       ("THD at ff, 1.9 V and 85 C, attempts").
+     - thd_ff_hot row (project's own, pending)
