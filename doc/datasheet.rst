@@ -289,11 +289,17 @@ and the rows of the project's own follow.
      - dB
      - ss_cold; 0.327 at ff, 1.7 V, 85 C
      - extracted
-   * - Input noise at 1 MHz
+   * - Input noise at 1 MHz, 0.85 V input CM
      - at most 12
      - 11.80
      - nV/rtHz
      - tt
+     - extracted
+   * - Input noise at 1 MHz, worst of 0.35, 0.85 and 1.35 V input CM
+     - at most 12
+     - 13.52 (missed)
+     - nV/rtHz
+     - tt, 0.35 V
      - extracted
    * - Input offset, 3 sigma of 30 samples
      - -9 to 9
@@ -301,11 +307,17 @@ and the rows of the project's own follow.
      - mV
      - tt
      - extracted
-   * - Supply current, enabled, self-test idle
+   * - Supply current, enabled, self-test idle, 0.85 V input CM
      - at most 3
      - 2.515
      - mA
      - tt
+     - extracted
+   * - Supply current, worst of 0.35, 0.85 and 1.35 V input CM
+     - at most 3
+     - 3.808 (missed)
+     - mA
+     - tt, 1.35 V
      - extracted
    * - THD, typical corner (stretch)
      - at most -70

@@ -508,3 +508,9 @@ under mismatch.
      - Not closed; the NMOS W/L trades it against the noise row
        ("THD at ff, 1.9 V and 85 C, attempts").
      - thd_ff_hot row (project's own, pending)
+   * - 53
+     - Away from 0.85 V input CM at tt the supply current reaches 3.81 mA
+       and the input noise 13.52 nV/rtHz.
+     - Blocks supply and noise over input CM
+     - Not closed ("Supply current and noise over input CM, attempts").
+     - supply_current_cm and noise_cm rows (project's own, pending)
