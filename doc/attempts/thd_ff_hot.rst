@@ -71,8 +71,11 @@ conveyor with one change. Figures are THD at 1.9 V, 85 C unless stated.
      - The follower's Vsg at 10 uA spreads from 0.41 V (ff, 85 C) to
        0.78 V (ss, -40 C) and the cascode's Vgs only from 0.50 to 0.62 V,
        so zn lands from 0.12 V under X to 0.21 V over it across the
-       corners. With an ideal drive zn = min(X, 0.40 V) the knee of the
-       min lies inside the swing at low CM (-61.3 dBc at ff_cold).
+       corners. An ideal drive, a behavioural source that holds zn at
+       min(X, clamp), gives -66.2 dBc at 0.35 V with a 0.5 V clamp, but
+       -58.9 dBc at 0.55 V, where the swing crosses the clamp, and a
+       0.6 V clamp leaves the cascode no room under the Z swing at
+       ss_cold (-27.6 dBc at 0.85 V).
    * - 4
      - The Z cascode gates AC-coupled to Y through 2 pF, with the old bias
        through 200 kOhm, so that zn follows X above 0.35 MHz.
@@ -95,6 +98,8 @@ None of the attempts was kept, and the row stays pending with -56.6 dBc,
 the figure of the drawn core. The width and length of the X and Z NMOS set
 both the knee at the ff, 85 C peak and the output devices' noise at the
 typical corner, so the distortion cannot be traded against the density
-while the noise row holds. A fix needs the Z NMOS main's drain held at the
-X node's voltage by a regulating amplifier with a clamp below the Z swing,
-or a bias block whose current runs lower at ff and 85 C. Neither is built.
+while the noise row holds. Holding the Z NMOS main's drain at the X node's voltage,
+even ideally, leaves the swing crossing the clamp that the Z swing needs at
+some input CM. A fix needs a bias block whose current runs lower at ff and
+85 C, or output devices of lower noise at the same density. Neither is
+built.
