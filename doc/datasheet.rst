@@ -16,7 +16,8 @@ The gain is 2·RL/RG = 4. RL and RG are drawn from one 600 Ohm res_high_po
 unit, so the gain holds over process, temperature and input common mode.
 
 Each conveyor has complementary lvt input pairs with a tail switch that
-hands the tail from the P pair to the N pair as the input rises past VCM,
+hands the tail from the P pair to the N pair, at 18/26 of its current, as
+the input rises past VCM,
 folded summing branches, a floating class-AB control, and a push-pull X
 stage whose Z copies share its gates. The output gates are the dominant
 node of each conveyor loop. RG is split into two 300 Ohm halves, and the

@@ -474,3 +474,13 @@ The operating point, which settles floating nodes through gmin, gave 2.2 uA
 and hid it. Each conveyor now has an EN
 inverter and 16 switches that hold every gate at a rail, the P gates at VDD
 and the N gates at VSS, drawn in the rows of the nodes they hold.
+
+5.5 Supply current over input CM
+--------------------------------
+
+The supply bench ran at 0.85 V input CM only. Above VCM the N pair's tail
+came from VDD through MPCL and MPCR, and its copy through MPD a second time,
+so the supply current reached 3.81 mA at 1.35 V at tt. MNT now copies 18 of
+MND's 26 units into the N pair and MNC 3 units into MPD, with MPCL and MPCR
+at three MPD each, and the N pair runs at L 0.25, 60 um wide, which keeps
+its gm at the smaller tail on less gate area than before on XS.

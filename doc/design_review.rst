@@ -512,5 +512,7 @@ under mismatch.
      - Away from 0.85 V input CM at tt the supply current reaches 3.81 mA
        and the input noise 13.52 nV/rtHz.
      - Blocks supply and noise over input CM
-     - Not closed ("Supply current and noise over input CM, attempts").
-     - supply_current_cm and noise_cm rows (project's own, pending)
+     - Supply closed: N tail at 18/26, return at 3/26, shorter N pair.
+       Noise not closed ("Supply current and noise over input CM,
+       attempts").
+     - supply_current_cm row; noise_cm row (pending)

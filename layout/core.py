@@ -784,9 +784,9 @@ def conveyor_rows():
             ("XMN8",  mos_cell(nch, 6.4, 0.35, 2),   std("b2", "gr", "vcn")),
             ("XMN5",  mos_cell(nch, 7.0, 1, 2),     std("gl", "VSS", "b1")),
             ("XMN6",  mos_cell(nch, 7.0, 1, 2),     std("gr", "VSS", "b1")),
-            ("XMNT",  mos_cell(nch, 8.0, 1, 26),    std("tn", "VSS", "sw")),
+            ("XMNT",  mos_cell(nch, 8.0, 1, 18),    std("tn", "VSS", "sw")),
             ("XMND",  mos_cell(nch, 8.0, 1, 26),    std("sw", "VSS", "sw")),
-            ("XMNC",  mos_cell(nch, 8.0, 1, 26),    std("cp", "VSS", "sw")),
+            ("XMNC",  mos_cell(nch, 8.0, 1, 3),     std("cp", "VSS", "sw")),
         ])],
         # P folds, tail and current return
         [(("n", "VDD"), [
@@ -795,9 +795,9 @@ def conveyor_rows():
             ("XMP8",  mos_cell(pch, 11.0, 0.35, 4),   std("a2", "fr", "vcp")),
             ("XMP5",  mos_cell(pch, 10.0, 1, 2),     std("fl", "VDD", "vbpf")),
             ("XMP6",  mos_cell(pch, 10.0, 1, 2),     std("fr", "VDD", "vbpf")),
-            ("XMPCL", mos_cell(pch, 12.0, 1, 8),     std("fl", "VDD", "cp")),
-            ("XMPD",  mos_cell(pch, 12.0, 1, 16),    std("cp", "VDD", "cp")),
-            ("XMPCR", mos_cell(pch, 12.0, 1, 8),     std("fr", "VDD", "cp")),
+            ("XMPCL", mos_cell(pch, 12.0, 1, 6),     std("fl", "VDD", "cp")),
+            ("XMPD",  mos_cell(pch, 12.0, 1, 2),     std("cp", "VDD", "cp")),
+            ("XMPCR", mos_cell(pch, 12.0, 1, 6),     std("fr", "VDD", "cp")),
             ("XMPT",  mos_cell(pch, 12.0, 1, 32),    std("tp", "VDD", "vbp")),
         ])],
         # P input pair quad and the tail switch
@@ -812,12 +812,12 @@ def conveyor_rows():
         ])],
         # N input pair quad
         [(("p", "VSS"), [
-            ("XMN1A", mos_cell(nch, 5.0, 0.5, 4), std("fr", "tn", "Y")),
-            ("XMN2A", mos_cell(nch, 5.0, 0.5, 4), std("fl", "tn", "XS")),
+            ("XMN1A", mos_cell(nch, 5.0, 0.25, 6), std("fr", "tn", "Y")),
+            ("XMN2A", mos_cell(nch, 5.0, 0.25, 6), std("fl", "tn", "XS")),
         ])],
         [(("p", "VSS"), [
-            ("XMN2B", mos_cell(nch, 5.0, 0.5, 4), std("fl", "tn", "XS")),
-            ("XMN1B", mos_cell(nch, 5.0, 0.5, 4), std("fr", "tn", "Y")),
+            ("XMN2B", mos_cell(nch, 5.0, 0.25, 6), std("fl", "tn", "XS")),
+            ("XMN1B", mos_cell(nch, 5.0, 0.25, 6), std("fr", "tn", "Y")),
         ])],
         # N output devices, X and Z interleaved, with the Z cascode
         [(("p", "VSS"), [

@@ -51,24 +51,26 @@ XMSN2  vabn  vabn  sn1   sn1   sky130_fd_pr__nfet_01v8_lvt w=6.4    l=0.5  nf=2 
 XMSN3  vabn  vbp   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=24     l=1    nf=2  ad=3.48 as=6.96 pd=24.58 ps=49.16  $ 20 uA
 
 * ------------------------------------------------------------------ input pairs
-XMN1   fr    Y     tn    VSS   sky130_fd_pr__nfet_01v8_lvt w=40     l=0.5  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9  $ 4 uA/um at 160 uA: gm/ID 13
-XMN2   fl    XS    tn    VSS   sky130_fd_pr__nfet_01v8_lvt w=40     l=0.5  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMN1   fr    Y     tn    VSS   sky130_fd_pr__nfet_01v8_lvt w=60     l=0.25 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ 1.8 uA/um at 111 uA: gm/ID 19; L 0.25 keeps the gate on XS small
+XMN2   fl    XS    tn    VSS   sky130_fd_pr__nfet_01v8_lvt w=60     l=0.25 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 * P pair in its own well, tied to its common source
 XMP1   gr    Y     tp    tp    sky130_fd_pr__pfet_01v8_lvt w=234    l=0.35 nf=18 ad=33.93 as=37.7 pd=239.2 ps=265.8  $ 0.68 uA/um at 160 uA: gm/ID 14
 XMP2   gl    XS    tp    tp    sky130_fd_pr__pfet_01v8_lvt w=234    l=0.35 nf=18 ad=33.93 as=37.7 pd=239.2 ps=265.8
 XMPT   tp    vbp   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=384    l=1    nf=32 ad=55.68 as=59.16 pd=393.3 ps=417.9  $ tail 320 uA, 32 units
 
 * ------------------------------------------------------------------ tail current switch
-* MSW hands the tail to the N pair as Y rises past VCM. MPCL and MPCR
-* return half the N tail to each fold node, which keeps the summing
-* branches at 40 uA over the input range.
+* MSW hands the tail to the N pair as Y rises past VCM. MNT copies 18/26
+* of it into the N pair and MNC 3/26 into MPD, so that above VCM the two
+* conveyors draw 0.52 mA more and the supply stays under 3 mA at 1.35 V
+* input CM. MPCL and MPCR return half the N tail to each fold node, which
+* keeps the summing branches at 40 uA over the input range.
 XMSW   sw    VCM   tp    tp    sky130_fd_pr__pfet_01v8_lvt w=234    l=0.35 nf=18 ad=33.93 as=37.7 pd=239.2 ps=265.8  $ matches MP1
 XMND   sw    sw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=208    l=1    nf=26 ad=30.16 as=32.48 pd=215.5 ps=232.1  $ 1.5 uA/um, Vdsat 0.10
-XMNT   tn    sw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=208    l=1    nf=26 ad=30.16 as=32.48 pd=215.5 ps=232.1
-XMNC   cp    sw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=208    l=1    nf=26 ad=30.16 as=32.48 pd=215.5 ps=232.1
-XMPD   cp    cp    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=192    l=1    nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2  $ 1.7 uA/um at 320 uA
-XMPCL  fl    cp    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=96     l=1    nf=8  ad=13.92 as=17.4 pd=98.32 ps=122.9  $ MPD / 2
-XMPCR  fr    cp    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=96     l=1    nf=8  ad=13.92 as=17.4 pd=98.32 ps=122.9
+XMNT   tn    sw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=144    l=1    nf=18 ad=20.88 as=23.2 pd=149.2 ps=165.8  $ 18 of MND's 26 units: N tail 222 uA
+XMNC   cp    sw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=24     l=1    nf=3  ad=4.64 as=4.64 pd=33.16 ps=33.16  $ 3 units: 37 uA
+XMPD   cp    cp    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=24     l=1    nf=2  ad=3.48 as=6.96 pd=24.58 ps=49.16  $ 1.5 uA/um at 37 uA
+XMPCL  fl    cp    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=72     l=1    nf=6  ad=10.44 as=13.92 pd=73.74 ps=98.32  $ 3 MPD: half the N tail
+XMPCR  fr    cp    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=72     l=1    nf=6  ad=10.44 as=13.92 pd=73.74 ps=98.32
 
 * ------------------------------------------------------------------ summing folds
 XMP5   fl    vbpf  VDD   VDD   sky130_fd_pr__pfet_01v8_lvt w=20     l=1    nf=2  ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 40 uA, Vdsat 0.25

@@ -110,12 +110,23 @@ signoff/kahconveyamp.toml supply noise --schematic --corner tt` and
      - Worse: the resistors' own noise, 57 nV/rtHz, passes the 0.3 to
        0.6 MHz filter at 1 MHz.
 
+   * - 4
+     - Attempt 1's return and N tail, with the N pair at L 0.25: 40 um,
+       then 80 um and 60 um wide.
+     - 40 um: 2.95 mA, 11.99 nV/rtHz at 0.85 V, 48.7 deg. 80 um: 2.97 mA,
+       11.94 nV/rtHz, 44.8 deg. 60 um: 2.96 mA, 11.96, 13.55 and
+       12.91 nV/rtHz, 46.5 deg at tt and 46.9 deg at ff_cold
+     - The shorter gate gives the N pair its gm at a smaller area on XS.
+       The 60 um pair holds the noise and stability rows and meets the
+       supply row.
+
 3. Result
 =========
 
-None of the attempts was kept, and both rows stay pending with the figures
-of the drawn core: 3.808 mA and 13.52 nV/rtHz at their worst input CM. The
-return current that the supply row needs removed is what keeps the N pair's
-share and the noise row at 0.85 V, and the stability row leaves no room for
-a wider N pair. Meeting both rows needs a lower output-device floor or an
-input stage whose second pair reuses the first pair's tail.
+Attempt 4 with the 60 um N pair is kept. On the drawn core it gives 2.350,
+2.380 and 2.962 mA, so supply_current_cm is met, and 13.52, 11.96 and
+12.94 nV/rtHz (supply and noise benches at tt). The noise row at 0.85 V
+keeps 0.04 nV of margin. noise_cm stays pending with 13.52 nV/rtHz at
+0.35 V input CM, where the P pair carries the tail alone and none of the
+attempts changed the noise. Meeting it needs a lower output-device floor or
+an input stage whose second pair reuses the first pair's tail.
