@@ -247,7 +247,7 @@ resistors and capacitors high), ss_hot (1.7 V, 85 C, high) and ff_cold
 ==============
 
 The figures below come from `signoff run signoff/kahconveyamp.toml` in the
-`.ci/run` of revision 824e0ab on a clean clone, over the corners of
+`.ci/run` of revision b0b8f5e on a clean clone, over the corners of
 section 4. The source column gives what was simulated. Extracted means the
 drawn amplifier_core from its capacitance-only extraction, with bias,
 test_mux and window_comparator as schematics with junction areas and wire
@@ -268,31 +268,31 @@ and the rows of the project's own follow.
      - Source
    * - Gain at 1 MHz, 0.85 V input CM
      - 11.75 to 12.25
-     - 11.835 / 12.195
+     - 11.839 / 12.198
      - dB
      - ss_cold / ss_hot
      - extracted
    * - -3 dB bandwidth, worst input CM
      - at least 25
-     - 40.25
+     - 40.55
      - MHz
      - ss_hot
      - extracted
    * - THD at 2 MHz, 1 Vpp out, worst of 11 input CM points
      - at most -60
-     - -60.58
+     - -60.56
      - dBc
      - ss_cold, 0.35 V
      - extracted
    * - Gain over input CM, from its value at 0.85 V
      - at most 0.3
-     - 0.305 (missed)
+     - 0.271
      - dB
-     - ss_cold; 0.327 at ff, 1.7 V, 85 C
+     - ss_cold; 0.302 at ff, 1.7 V, 85 C
      - extracted
    * - Input noise at 1 MHz, 0.85 V input CM
      - at most 12
-     - 11.80
+     - 11.96
      - nV/rtHz
      - tt
      - extracted
@@ -304,37 +304,37 @@ and the rows of the project's own follow.
      - extracted
    * - Input offset, 3 sigma of 30 samples
      - -9 to 9
-     - -7.87 / 7.96
+     - -8.28 / 7.33
      - mV
      - tt
      - extracted
    * - Supply current, enabled, self-test idle, 0.85 V input CM
      - at most 3
-     - 2.515
+     - 2.380
      - mA
      - tt
      - extracted
    * - Supply current, worst of 0.35, 0.85 and 1.35 V input CM
      - at most 3
-     - 3.808 (missed)
+     - 2.962
      - mA
      - tt, 1.35 V
      - extracted
    * - THD, typical corner (stretch)
      - at most -70
-     - -64.26 (missed)
+     - -64.27 (missed)
      - dBc
      - tt, 0.35 V
      - extracted
    * - CMRR at 1 MHz, 30 samples (stretch)
      - at least 55
-     - 34.58 (missed)
+     - 34.45 (missed)
      - dB
-     - tt, sample 27
+     - tt, sample 12
      - extracted
    * - Whole circuit with logic, gain of 1 MHz
      - 11.75 to 12.25
-     - 11.853 / 12.187
+     - 11.855 / 12.188
      - dB
      - ss_cold / ss_hot
      - extracted
@@ -346,22 +346,28 @@ and the rows of the project's own follow.
      - extracted
    * - Phase margin of the conveyor loops
      - at least 45
-     - 46.53
+     - 46.33
      - deg
-     - ff_cold
+     - tt
      - schematic core
    * - Start-up to 95 % of the bias current
      - at most 10
-     - 1.29
+     - 1.32
      - us
      - ss_hot
      - schematic
    * - Model THD against the transistors
      - at most 3
-     - 4.90 (missed)
+     - 3.71 (missed)
      - dB
      - ff_cold
      - model
+   * - Supply current with EN low, after a VDD ramp and after operation
+     - at most 10
+     - 2.454
+     - uA
+     - ff_cold
+     - extracted
    * - Logic bench failures, reset-test unknowns
      - 0
      - 0, 0
@@ -382,19 +388,19 @@ and the rows of the project's own follow.
      - routed
    * - Quiescent X current J
      - at least 150
-     - 152.6
+     - 156.2
      - uA
      - ss_cold
      - schematic core
    * - THD at ff, 1.9 V, 85 C, worst of 11 input CM points
      - at most -60
-     - -56.64 (missed)
+     - -56.63 (missed)
      - dBc
      - 0.35 V input CM
      - extracted
    * - THD at ff, 1.7 V, 85 C, with VCM at 0.95 V
      - at most -60
-     - -44.78 (missed)
+     - -44.87 (missed)
      - dBc
      - 1.35 V input CM
      - extracted
@@ -420,8 +426,8 @@ and the rows of the project's own follow.
 The amplifier is not signed off: the run's verdict is SIGNOFF OPEN, and the
 missed rows stand on the project's pending list with their recorded
 attempts. The drawn core alone is signed off in the same run (SIGNOFF PASS:
-DRC clean in Magic and KLayout, LVS match, gain of the core alone 12.003 to
-12.233 dB).
+DRC clean in Magic and KLayout, LVS match, gain of the core alone 12.009 to
+12.237 dB).
 
 The self-test bench measured the outputs below in the first run of the
 self-test, which show the margins of the windows of section 3.2.
@@ -442,14 +448,14 @@ self-test, which show the margins of the windows of section 3.2.
      - -97.4
    * - Mode 11 test bus for 50 mV in (mV)
      - 202.5
-     - 195.4
+     - 195.5
      - 203.5
      - 200.1
    * - READY after EN (us)
-     - 1.25
-     - 2.23
-     - 1.58
-     - 0.99
+     - 1.75
+     - 2.73
+     - 2.08
+     - 1.49
 
 6. Curves
 =========
@@ -517,57 +523,57 @@ the .noise density, shaped by the output response, from DC to 262 MHz.
      - ss_hot
      - ff_cold
    * - THD at 2 MHz, model (dBc)
-     - -81.8
-     - -61.9
-     - -69.4
-     - -77.0
+     - -77.5
+     - -62.6
+     - -68.5
+     - -74.4
    * - THD at 2 MHz, transistors (dBc)
-     - -79.4
-     - -61.3
-     - -65.7
-     - -81.9
+     - -78.4
+     - -62.0
+     - -65.2
+     - -78.1
    * - Difference (dB)
-     - 2.44
-     - 0.58
-     - 3.74
-     - 4.90
+     - 0.89
+     - 0.53
+     - 3.31
+     - 3.71
    * - IM3 (dBc)
-     - -79.4
-     - -65.9
-     - -71.8
-     - -85.4
+     - -77.9
+     - -66.7
+     - -71.0
+     - -83.7
    * - Dynamic range (dB)
-     - 59.5
-     - 61.2
-     - 58.5
-     - 60.5
+     - 59.4
+     - 61.1
+     - 58.4
+     - 60.4
    * - Gain error at 1 MHz (dB)
      - 0.11
-     - -0.21
-     - 0.15
+     - -0.20
+     - 0.16
      - 0.01
    * - Output pole pair (MHz)
-     - 75.7
-     - 63.0
-     - 65.8
-     - 88.9
+     - 74.8
+     - 62.2
+     - 64.6
+     - 88.3
    * - Loop gain at 6 MHz
-     - 18.6
-     - 15.1
-     - 16.5
-     - 21.1
+     - 17.8
+     - 14.5
+     - 15.5
+     - 20.8
 
 The model meets its 3 dB agreement at tt and ss_cold and misses it at
 ss_hot and ff_cold. There the output THD is the small remainder of the X
 follower and Z copy terms, which are about 12 dB larger and nearly
 opposite, and the copy term from runs at fixed DC points is small and lags.
-Figures of the model at those corners are estimates to within about 5 dB.
+Figures of the model at those corners are estimates to within about 4 dB.
 
 8. Layout
 =========
 
 amplifier_core is drawn by layout/core.py with gdstk and measures 639 by
-468 um. The two conveyors are mirrored about the gain network, whose
+491 um. The two conveyors are mirrored about the gain network, whose
 resistor array sits above the stacked 80 pF CCM bank. Each input pair is a
 common-centroid quad and each X device is interdigitated with its Z copy.
 The core is DRC clean in Magic and KLayout and matches its schematic in

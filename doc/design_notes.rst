@@ -288,7 +288,8 @@ parallel with a resistor took the spread to 0.26 dB. A PMOS to NMOS balance
 of the Z copies (0.93 to 1.07) took cm_flatness from 0.37 to 0.17 dB at
 ss_cold, but it turns noise of J into output noise (12.9 against
 11.8 nV/rtHz) and shifted the output CM into the Z headroom at ss_hot
-(-55 dBc), so it was not kept. cm_flatness is pending.
+(-55 dBc), so it was not kept. The hand-over change of section 5.5 later
+brought cm_flatness to 0.271 dB.
 
 3.9 Noise
 ---------
@@ -349,9 +350,9 @@ same finger width (XMP7 and XMP8 at 44 um, XMN7 and XMN8 at 12.8 um, with
 their bias replicas), which raised the fold poles and gained about 3 degrees
 at the same loop gain. XCAB grew from 2 to 6 pF, which gained about 1 degree.
 MIM capacitors of 0.3 pF tie a2 to VDD and b2 to VSS and lower the crossover
-by about a tenth. The sign-off run gives 46.5 to 47.7 degrees in common mode
-and 50.9 to 53.8 in differential mode, with T at 6 MHz of 12.2 to 18.7 (worst
-input CM at each corner).
+by about a tenth. The sign-off run of revision b0b8f5e gives 46.3 to 49.5
+degrees in common mode and 51.8 to 56.3 in differential mode, with T at
+6 MHz of 12.2 to 18.7 (worst input CM at each corner).
 
 Lowering the crossover with the rail capacitors alone (0.75 pF, fold
 cascodes at L 0.5) gave 46.5 degrees as well, but T at 6 MHz fell to 10.2 at
@@ -385,7 +386,7 @@ kit's models are binned by the finger's width, so the diodes no longer matched
 the devices that they feed at another finger width (XMSP3, XMSN3 and the
 tail), and the tail and stack currents moved. Those devices are drawn with the
 netlist's finger width again, the risers allowed up to 0.1 um from a strap's
-end, and the noise bench gives 11.80 nV/rtHz on the extracted core.
+end, and the noise bench then gave 11.80 nV/rtHz on the extracted core.
 
 4.5 Wire resistance of the gain network
 ---------------------------------------
@@ -436,7 +437,7 @@ width, which also moved the tap strips 0.5 um clear of them.
 
 The self-test bench's first START edge sat 14 us after EN, and at tt the
 first self-test did not start. The settle count of 128 clocks begins when
-READY rises, which the bias block holds back by 1.0 to 2.2 us after EN, and
+READY rises, which the bias block holds back by 1.5 to 2.7 us after EN, and
 then passes through the two-flop reset synchroniser. The first edge now comes
 at 20 us, and the bench prints the time of READY at each corner.
 

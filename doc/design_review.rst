@@ -46,7 +46,7 @@ The findings of the first review are listed below.
        0.64 V, and Z with 27 fingers against 26 in X. The gain rises at
        1.35 V input CM at ss, where the X PMOS nears its edge
        (design notes 1.9).
-     - ac bench, gain row and cm_flatness row (pending) and the output CM
+     - ac bench, gain row and cm_flatness row (met) and the output CM
        at both CM ends; function and function_tt rows
    * - 3
      - Headroom checked at the quiescent current instead of the peak.
@@ -68,7 +68,7 @@ The findings of the first review are listed below.
        0.05 uA/um for the PMOS at gm/ID 18 (about 2000 um for 100 uA),
        and equal gm/ID keeps the loop bandwidth close at both ends of the
        range (design notes 1.4).
-     - thd row (met) and cm_flatness row (pending) at every corner
+     - thd row (met) and cm_flatness row (met) at every corner
    * - 5
      - Class-AB bias stacks do not fit in 1.7 V at ss_cold when the stacked
        PMOS share the VDD well.
@@ -330,7 +330,7 @@ The drawn core's findings are added at the end.
        extracted capacitors. With them the margin fell to 37.7 degrees. The
        fold cascodes moved to L 0.35, XCAB to 6 pF, and 0.3 pF capacitors
        tie the output gates to the rails (design notes 4.2).
-     - stability row, 46.5 degrees worst
+     - stability row, 46.3 degrees worst
    * - 31
      - The overdrive events did not overdrive the conveyor: a 0.3 V step
        stays linear.
@@ -476,8 +476,8 @@ under mismatch.
    * - 48
      - At tt and ff_cold the output THD is the remainder of two terms about
        12 dB larger and nearly opposite, so 10 degrees of copy phase moves
-       it by 8 dB. The model misses the row at ss_hot (3.74 dB) and ff_cold
-       (4.90 dB).
+       it by 8 dB. The model misses the row at ss_hot (3.31 dB) and ff_cold
+       (3.71 dB).
      - Blocks model_thd
      - Not closed (three attempts in "model_thd row, attempts").
      - model_thd row (pending)

@@ -53,6 +53,8 @@ The attempts are listed in the order in which they were run.
 The figures of attempt 4 come from `signoff sim signoff/kahconveyamp.toml ac
 --corner tt,ss_cold,ss_hot,ff_cold`.
 
-On the extracted core with the kept conveyor the row reads 0.305 dB at
-ss_cold and 0.286 dB at ss_hot (`.ci/run`, the run of the README's results).
-It stays pending.
+On the extracted core the conveyor of these attempts read 0.305 dB at
+ss_cold and 0.286 dB at ss_hot. The later change of the input stage's
+hand-over (the N tail at 18/26 of the switched tail, with a shorter N pair,
+design notes 5.5) brings the row to 0.271 dB at ss_cold and 0.270 dB at
+ss_hot in the `.ci/run` of revision b0b8f5e, and the row is met.

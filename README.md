@@ -50,7 +50,7 @@ The files are listed in the table below.
 
 The table below is the specification table of `signoff run
 signoff/kahconveyamp.toml` (signoff 1.6c) in the `.ci/run` of revision
-824e0ab on a clean clone with an empty HOME, over the corners tt, ss_cold,
+b0b8f5e on a clean clone with an empty HOME, over the corners tt, ss_cold,
 ss_hot and ff_cold. amplifier_core (both conveyors and the gain network) is
 simulated extracted from its drawn layout, with capacitance only and its
 fingers joined; bias, test_mux and window_comparator are still schematic
@@ -66,37 +66,47 @@ gives the figures with their curves.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| gain | at least 11.75, at most 12.25 | 12.195 | dB | ss_hot | met |
-| bandwidth | at least 25 | 40.25 | MHz | ss_hot | met |
-| thd | at most -60 | -60.576 | dBc | ss_cold vicm=0.35 | met |
-| cm_flatness | at most 0.3 | 0.30513 | dB | ss_cold (0.327 at ff, 1.7 V, 85 C, a crossing of the ranges) | missed |
-| noise | at most 12 | 11.798 | nV/rtHz | tt | met |
-| offset | at least -9, at most 9 | 7.9562 | mV | tt, 3sigma of 30 samples | met |
-| supply_current | at most 3 | 2.5151 | mA | tt | met |
-| thd_typical | at most -70 | -64.26 | dBc | tt vicm=0.35 | missed (stretch) |
-| cmrr | at least 55 | 34.577 | dB | tt sample 27 | missed (stretch) |
+| gain | at least 11.75, at most 12.25 | 12.198 | dB | ss_hot | met |
+| bandwidth | at least 25 | 40.55 | MHz | ss_hot | met |
+| thd | at most -60 | -60.557 | dBc | ss_cold vicm=0.35 | met |
+| cm_flatness | at most 0.3 | 0.27119 | dB | ss_cold (0.302 at ff, 1.7 V, 85 C, a crossing of the ranges outside the sign-off corners) | met |
+| noise | at most 12 | 11.957 | nV/rtHz | tt | met |
+| offset | at least -9, at most 9 | -8.2752 | mV | tt, 3sigma of 30 samples | met |
+| supply_current | at most 3 | 2.3803 | mA | tt | met |
+| thd_typical | at most -70 | -64.266 | dBc | tt vicm=0.35 | missed (stretch) |
+| cmrr | at least 55 | 34.454 | dB | tt sample 12 | missed (stretch) |
 | function_tt | at least 11.75, at most 12.25 | 12.148 | dB | tt | met |
-| function | at least 11.75, at most 12.25 | 12.187 | dB | ss_hot | met |
+| function | at least 11.75, at most 12.25 | 12.188 | dB | ss_hot | met |
 | selftest | at most 0 | 0 |  | every corner | met |
-| stability | at least 45 | 46.527 | deg | ff_cold | met |
-| startup | at most 10 | 1.2858 | us | ss_hot | met |
-| model_thd | at most 3 | 4.8966 | dB | ff_cold | missed (model) |
+| stability | at least 45 | 46.332 | deg | tt | met |
+| startup | at most 10 | 1.3153 | us | ss_hot | met |
+| model_thd | at most 3 | 3.7142 | dB | ff_cold | missed (model) |
 | logic_bench | at most 0 | 0 |  | tt (RTL, once) | met |
 | logic_reset | at most 0 | 0 |  | tt (RTL, once) | met |
 | setup_slack | at least 0 | 9.5038 | ns | slow and fast, once | met |
 | hold_slack | at least 0 | 0.1441 | ns | slow and fast, once | met |
 | route_violations | at most 0 | 0 |  | once | met |
 | power_on_mode | at most 0 | 0 |  | tt | met |
-| class_ab_current | at least 150 | 152.56 | uA | ss_cold | met |
+| class_ab_current | at least 150 | 156.24 | uA | ss_cold | met |
 | loop_oscillations | at most 0 | 0 |  | tt | met |
 | input_switch_ron | at most 70 | 61.241 | Ohm | ss_cold | met |
-| thd_ff_hot_low_vdd | at most -60 | -44.78 | dBc | ff_cold temp=85 vdd=1.7 vicm=1.35, with VCM at 0.95 V | missed |
+| thd_ff_hot_low_vdd | at most -60 | -44.869 | dBc | ff_cold temp=85 vdd=1.7 vicm=1.35, with VCM at 0.95 V | missed |
+| thd_ff_hot | at most -60 | -56.632 | dBc | ff_cold temp=85 vdd=1.9 vicm=0.35 | missed |
+| supply_current_cm | at most 3 | 2.9616 | mA | tt vicm=1.35 | met |
+| noise_cm | at most 12 | 13.515 | nV/rtHz | tt vicm=0.35 | missed |
+| supply_current_off | at most 10 | 2.4540 | uA | ff_cold | met |
 | comparator_load_outp | at most 100 | 65.443 | fF | ss_hot | met |
 | comparator_load_outn | at most 100 | 65.443 | fF | ss_hot | met |
 | comparator_load_match | at least -10, at most 10 | -5.8675 | fF | ss_hot | met |
 | comparator_states | at most 0 | 0 |  | tt | met |
 | comparator_high_offset | at least -10, at most 10 | 9.1958 | mV | tt, 3sigma of 30 samples | met |
 | comparator_low_offset | at least -10, at most 10 | -9.5317 | mV | tt, 3sigma of 30 samples | met |
+
+The cm_flatness figure at the ff, 1.7 V, 85 C crossing (typical resistors
+and capacitors, VCM at 0.85 V) is from `signoff sim` of the ac bench on the
+extracted core of revision b0b8f5e, with a scratch configuration that holds
+the locked corners and that crossing. It lies outside the sign-off corners
+and over the row's 0.3 dB.
 
 power_on_mode and the rows below it are the project's own. The amplifier is
 not signed off: the verdict is SIGNOFF OPEN, with every failing row on the
@@ -108,7 +118,7 @@ logic_bench row. The whole `.ci/run` took 9 min 6 s of wall time.
 The drawn core is signed off on its own by `signoff run
 signoff/amplifier_core.toml` in the same run: Magic and KLayout DRC clean,
 netgen LVS match, and its gain fed by ideal bias currents through a 200 Ohm
-source of 12.003 to 12.233 dB (limits 11.75 to 12.25, worst at ss_hot,
+source of 12.009 to 12.237 dB (limits 11.75 to 12.25, worst at ss_hot,
 extracted), with its planted layout fault caught by LVS. The verdict is
 SIGNOFF PASS. doc/layout.png shows the drawn core: the two conveyors mirrored
 about the gain network, with the resistor array above the stacked CCM bank.
