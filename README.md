@@ -113,7 +113,8 @@ not signed off: the verdict is SIGNOFF OPEN, with every failing row on the
 pending list. Its three planted faults are each caught: the cut start-up
 leg of the bias block by the startup row, a beta-multiplier resistor unit
 left out by the supply_current row, and two swapped frame bits by the
-logic_bench row. The whole `.ci/run` took 9 min 6 s of wall time.
+logic_bench row. The whole `.ci/run` took 12 min 26 s of wall time, with other
+simulations sharing the machine for its first minutes.
 
 The drawn core is signed off on its own by `signoff run
 signoff/amplifier_core.toml` in the same run: Magic and KLayout DRC clean,
