@@ -485,3 +485,25 @@ so the supply current reached 3.81 mA at 1.35 V at tt. MNT now copies 18 of
 MND's 26 units into the N pair and MNC 3 units into MPD, with MPCL and MPCR
 at three MPD each, and the N pair runs at L 0.25, 60 um wide, which keeps
 its gm at the smaller tail on less gate area than before on XS.
+
+5.6 THD at ff, 1.9 V and 85 C
+-----------------------------
+
+No bench ran ff at 1.9 V and 85 C, where the THD reads -56.6 dBc at 0.35 V
+input CM. At the X trough the X NMOS carries its peak current near the knee
+at this current density, while its Z copy's drain sits 0.02 V higher, and
+the copy expands on the peak. A wider X and Z NMOS meets the row but raises
+the output devices' noise over the noise row, and drives that make the copy's
+drain follow X either spread over the corners or cross their clamp inside
+the swing. No fix was kept; the row is pending ("THD at ff, 1.9 V and 85 C,
+attempts").
+
+5.7 Noise over input CM
+-----------------------
+
+The noise bench ran at 0.85 V input CM only, where both pairs share the
+tail. Towards either end one pair carries the tail alone and the fold
+devices that carry its current add their noise, over a floor of about
+7.4 nV/rtHz from the output devices: 13.52 nV/rtHz at 0.35 V. The change of
+section 5.5 brought 1.35 V to 12.94 nV/rtHz; no change moved 0.35 V, and the
+row is pending ("Supply current and noise over input CM, attempts").

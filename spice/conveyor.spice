@@ -107,7 +107,8 @@ XMZNC  Z     vzn   zn    VSS   sky130_fd_pr__nfet_01v8_lvt w=200    l=0.5  nf=31
 * N gates at VSS, so that no device conducts and no node is left on its
 * capacitors. Standard-threshold switches of two 0.42 um fingers at L 0.5
 * (the shortest whose pins the drawn rows can reach) leak picoamperes when
-* open and empty a2, the largest node at about 10 pF, in under 0.1 us.
+* open. Closed, the PMOS is 12.9 kOhm at ss, -40 C and 1.7 V, so a2, the
+* largest node at about 13 pF, empties with a time constant under 0.2 us.
 XMIN   enb   EN    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ EN inverter
 XMIP   enb   EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1.68 l=0.5  nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
 XSA2   a2    EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84  $ X and Z PMOS off
