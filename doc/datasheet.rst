@@ -254,7 +254,10 @@ test_mux and window_comparator as schematics with junction areas and wire
 estimates. Schematic core means the schematic conveyors loaded with the
 drawn core's extracted capacitors, which the loop-gain benches need because
 the drawn core joins X and XS. The specification's limits are given first,
-and the rows of the project's own follow.
+and the rows of the project's own follow. The offset in normal mode over
+input CM comes from `signoff sim signoff/kahconveyamp.toml offset_cm
+--corner tt` on the extracted core of revision 53ac12f, whose circuit is
+that of the run.
 
 .. list-table::
    :header-rows: 1
@@ -302,11 +305,18 @@ and the rows of the project's own follow.
      - nV/rtHz
      - tt, 0.35 V
      - extracted
-   * - Input offset, 3 sigma of 30 samples
+   * - Input offset in offset mode (inputs at VCM), 3 sigma of 30 samples
      - -9 to 9
      - -8.28 / 7.33
      - mV
      - tt
+     - extracted
+   * - Input offset in normal mode, 3 sigma of 30 samples, worst of 0.35,
+       0.85 and 1.35 V input CM
+     - -9 to 9
+     - -11.01 (missed) / 9.83
+     - mV
+     - tt, 0.35 V
      - extracted
    * - Supply current, enabled, self-test idle, 0.85 V input CM
      - at most 3

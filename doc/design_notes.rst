@@ -507,3 +507,16 @@ devices that carry its current add their noise, over a floor of about
 7.4 nV/rtHz from the output devices: 13.52 nV/rtHz at 0.35 V. The change of
 section 5.5 brought 1.35 V to 12.94 nV/rtHz; no change moved 0.35 V, and the
 row is pending ("Supply current and noise over input CM, attempts").
+
+5.8 Offset over input CM
+------------------------
+
+The offset bench reads offset mode, where both inputs sit at VCM, so no
+bench read the offset at the ends of the input CM range. In normal mode at
+tt the drawn core gives -11.01 mV at 0.35 V and -10.89 mV at 1.35 V input
+CM (3 sigma of 30 samples). There one pair carries the tail alone, and its
+threshold mismatch and that of the fold devices carrying its current reach
+the input without the other pair's share. Larger pairs and sinks meet the
+row, but their capacitance on the fold nodes and on b1 takes more phase
+margin than the loop has, and longer channels raise the noise. No fix was
+kept; the row is pending ("Input offset over input CM, attempts").

@@ -516,3 +516,9 @@ under mismatch.
        Noise not closed ("Supply current and noise over input CM,
        attempts").
      - supply_current_cm row; noise_cm row (pending)
+   * - 54
+     - At tt in normal mode the offset reaches -11.01 mV (3 sigma) at 0.35 V
+       input CM, where one pair carries the tail.
+     - Blocks offset
+     - Not closed; see "Input offset over input CM, attempts".
+     - offset_cm row (pending)

@@ -94,6 +94,7 @@ gives the figures with their curves.
 | thd_ff_hot | at most -60 | -56.632 | dBc | ff_cold temp=85 vdd=1.9 vicm=0.35 | missed |
 | supply_current_cm | at most 3 | 2.9616 | mA | tt vicm=1.35 | met |
 | noise_cm | at most 12 | 13.515 | nV/rtHz | tt vicm=0.35 | missed |
+| offset_cm | at least -9, at most 9 | -11.007 | mV | tt vicm=0.35, 3sigma of 30 samples | missed |
 | supply_current_off | at most 10 | 2.4540 | uA | ff_cold | met |
 | comparator_load_outp | at most 100 | 65.443 | fF | ss_hot | met |
 | comparator_load_outn | at most 100 | 65.443 | fF | ss_hot | met |
@@ -101,6 +102,12 @@ gives the figures with their curves.
 | comparator_states | at most 0 | 0 |  | tt | met |
 | comparator_high_offset | at least -10, at most 10 | 9.1958 | mV | tt, 3sigma of 30 samples | met |
 | comparator_low_offset | at least -10, at most 10 | -9.5317 | mV | tt, 3sigma of 30 samples | met |
+
+The offset_cm row was added after that run. Its figures are from `signoff
+sim signoff/kahconveyamp.toml offset_cm --corner tt` on the extracted core of
+revision 53ac12f, whose circuit is that of the run: -11.007 / +9.835 mV at
+0.35 V, -8.821 / +7.856 mV at 0.85 V and -10.890 / +9.738 mV at 1.35 V input
+CM. The offset row reads offset mode, where both inputs sit at VCM.
 
 The cm_flatness figure at the ff, 1.7 V, 85 C crossing (typical resistors
 and capacitors, VCM at 0.85 V) is from `signoff sim` of the ac bench on the
