@@ -256,8 +256,10 @@ drawn core's extracted capacitors, which the loop-gain benches need because
 the drawn core joins X and XS. The specification's limits are given first,
 and the rows of the project's own follow. The offset in normal mode over
 input CM comes from `signoff sim signoff/kahconveyamp.toml offset_cm
---corner tt` on the extracted core of revision 53ac12f, whose circuit is
-that of the run.
+--corner tt` and the gain over input CM at ff, 1.7 V, 85 C from
+`signoff sim signoff/kahconveyamp.toml ac --corner ff_cold`, each on the
+extracted core of a later revision whose circuit is that of the run
+(53ac12f and 08fbb4c).
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +293,7 @@ that of the run.
      - at most 0.3
      - 0.271
      - dB
-     - ss_cold; 0.302 at ff, 1.7 V, 85 C
+     - ss_cold; 0.363 at ff, 1.7 V, 85 C (missed)
      - extracted
    * - Input noise at 1 MHz, 0.85 V input CM
      - at most 12
@@ -412,6 +414,13 @@ that of the run.
      - at most -60
      - -44.87 (missed)
      - dBc
+     - 1.35 V input CM
+     - extracted
+   * - Gain over input CM at ff, 1.7 V, 85 C, from its value at 0.85 V,
+       with VCM at 0.85 V
+     - at most 0.3
+     - 0.363 (missed)
+     - dB
      - 1.35 V input CM
      - extracted
    * - Input switch on-resistance

@@ -520,3 +520,13 @@ the input without the other pair's share. Larger pairs and sinks meet the
 row, but their capacitance on the fold nodes and on b1 takes more phase
 margin than the loop has, and longer channels raise the noise. No fix was
 kept; the row is pending ("Input offset over input CM, attempts").
+
+5.9 Gain over input CM at ff, 1.7 V and 85 C
+--------------------------------------------
+
+The ac bench ran the gain over input CM at the four sign-off corners only.
+The specification holds it at every corner, and at ff, 1.7 V and 85 C with
+the ff passives it moves 0.363 dB from its value at 0.85 V, rising
+towards both ends and most at 1.35 V. A Z PMOS copy ratio that flattens it
+lowers the gain under the gain row at ss_cold first. No fix was kept; the
+row is pending ("cm_flatness row, attempts").

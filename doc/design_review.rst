@@ -522,3 +522,9 @@ under mismatch.
      - Blocks offset
      - Not closed; see "Input offset over input CM, attempts".
      - offset_cm row (pending)
+   * - 55
+     - At ff, 1.7 V, 85 C the gain over input CM moves 0.363 dB from its
+       value at 0.85 V; only the sign-off corners were run.
+     - Blocks cm_flatness
+     - Not closed; see "cm_flatness row, attempts".
+     - cm_flatness_ff_hot_low_vdd row (pending)

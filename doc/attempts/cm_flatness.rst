@@ -49,12 +49,27 @@ The attempts are listed in the order in which they were run.
        balance).
      - 0.318 dB at ss_cold, 0.295 dB at ss_hot, 0.138 dB at tt
      - Missed at ss_cold by 0.018 dB. The row stays pending.
+   * - 5
+     - The present conveyor, at ff, 1.7 V, 85 C (resistors and capacitors
+       low, VCM at 0.85 V), with the Z PMOS mains at 438 and at 466 um
+       against 452.3 um.
+     - 0.344 and 0.380 dB against 0.363 dB at the crossing; gain at
+       ss_cold 11.72 and 12.00 dB against 11.87 dB
+     - Missed. The PMOS copy ratio that flattens the crossing also lowers
+       the gain, and at 438 um ss_cold falls under the gain row's 11.75 dB
+       before the crossing meets 0.3 dB.
 
 The figures of attempt 4 come from `signoff sim signoff/kahconveyamp.toml ac
---corner tt,ss_cold,ss_hot,ff_cold`.
+--corner tt,ss_cold,ss_hot,ff_cold`, those of attempt 5 from the same bench
+with `--corner ff_cold,ss_cold --schematic` on a copy of the conveyor with
+the change.
 
 On the extracted core the conveyor of these attempts read 0.305 dB at
 ss_cold and 0.286 dB at ss_hot. The later change of the input stage's
 hand-over (the N tail at 18/26 of the switched tail, with a shorter N pair,
 design notes 5.5) brings the row to 0.271 dB at ss_cold and 0.270 dB at
-ss_hot in the `.ci/run` of revision b0b8f5e, and the row is met.
+ss_hot in the `.ci/run` of revision b0b8f5e. The row binds at every
+corner, and the ff, 1.7 V, 85 C crossing misses it: the project's row
+cm_flatness_ff_hot_low_vdd reads 0.363 dB there on the extracted core
+(`signoff sim signoff/kahconveyamp.toml ac --corner ff_cold` on revision
+08fbb4c). The row stays in signoff/pending with that figure.

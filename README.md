@@ -69,7 +69,7 @@ gives the figures with their curves.
 | gain | at least 11.75, at most 12.25 | 12.198 | dB | ss_hot | met |
 | bandwidth | at least 25 | 40.55 | MHz | ss_hot | met |
 | thd | at most -60 | -60.557 | dBc | ss_cold vicm=0.35 | met |
-| cm_flatness | at most 0.3 | 0.27119 | dB | ss_cold (0.302 at ff, 1.7 V, 85 C, a crossing of the ranges outside the sign-off corners) | met |
+| cm_flatness | at most 0.3 | 0.27119 | dB | ss_cold; 0.3633 at ff, 1.7 V, 85 C (row cm_flatness_ff_hot_low_vdd) | met at the sign-off corners, missed at ff, 1.7 V, 85 C |
 | noise | at most 12 | 11.957 | nV/rtHz | tt | met |
 | offset | at least -9, at most 9 | -8.2752 | mV | tt, 3sigma of 30 samples | met |
 | supply_current | at most 3 | 2.3803 | mA | tt | met |
@@ -92,6 +92,7 @@ gives the figures with their curves.
 | input_switch_ron | at most 70 | 61.241 | Ohm | ss_cold | met |
 | thd_ff_hot_low_vdd | at most -60 | -44.869 | dBc | ff_cold temp=85 vdd=1.7 vicm=1.35, with VCM at 0.95 V | missed |
 | thd_ff_hot | at most -60 | -56.632 | dBc | ff_cold temp=85 vdd=1.9 vicm=0.35 | missed |
+| cm_flatness_ff_hot_low_vdd | at most 0.3 | 0.3633 | dB | ff_cold temp=85 vcm=0.85 vdd=1.7 | missed |
 | supply_current_cm | at most 3 | 2.9616 | mA | tt vicm=1.35 | met |
 | noise_cm | at most 12 | 13.515 | nV/rtHz | tt vicm=0.35 | missed |
 | offset_cm | at least -9, at most 9 | -11.007 | mV | tt vicm=0.35, 3sigma of 30 samples | missed |
@@ -103,17 +104,20 @@ gives the figures with their curves.
 | comparator_high_offset | at least -10, at most 10 | 9.1958 | mV | tt, 3sigma of 30 samples | met |
 | comparator_low_offset | at least -10, at most 10 | -9.5317 | mV | tt, 3sigma of 30 samples | met |
 
-The offset_cm row was added after that run. Its figures are from `signoff
-sim signoff/kahconveyamp.toml offset_cm --corner tt` on the extracted core of
-revision 53ac12f, whose circuit is that of the run: -11.007 / +9.835 mV at
-0.35 V, -8.821 / +7.856 mV at 0.85 V and -10.890 / +9.738 mV at 1.35 V input
-CM. The offset row reads offset mode, where both inputs sit at VCM.
+The offset_cm and cm_flatness_ff_hot_low_vdd rows were added after that
+run, on later revisions whose circuit is that of the run:
 
-The cm_flatness figure at the ff, 1.7 V, 85 C crossing (typical resistors
-and capacitors, VCM at 0.85 V) is from `signoff sim` of the ac bench on the
-extracted core of revision b0b8f5e, with a scratch configuration that holds
-the locked corners and that crossing. It lies outside the sign-off corners
-and over the row's 0.3 dB.
+- offset_cm: `signoff sim signoff/kahconveyamp.toml offset_cm --corner tt`
+  on the extracted core of revision 53ac12f gives -11.007 / +9.835 mV at
+  0.35 V, -8.821 / +7.856 mV at 0.85 V and -10.890 / +9.738 mV at 1.35 V
+  input CM. The offset row reads offset mode, where both inputs sit at VCM.
+- cm_flatness_ff_hot_low_vdd: `signoff sim signoff/kahconveyamp.toml ac
+  --corner ff_cold` on the extracted core of revision 08fbb4c gives
+  0.3633 dB. The row holds ff at 1.7 V and 85 C with resistors and
+  capacitors low and VCM at 0.85 V.
+
+The specification holds cm_flatness at every corner, so the row is missed
+at that crossing although the four sign-off corners meet it.
 
 power_on_mode and the rows below it are the project's own. The amplifier is
 not signed off: the verdict is SIGNOFF OPEN, with every failing row on the
