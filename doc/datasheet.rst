@@ -247,19 +247,14 @@ resistors and capacitors high), ss_hot (1.7 V, 85 C, high) and ff_cold
 ==============
 
 The figures below come from `signoff run signoff/kahconveyamp.toml` in the
-`.ci/run` of revision b0b8f5e on a clean clone, over the corners of
+`.ci/run` of revision 7b5a765 on a clean clone, over the corners of
 section 4. The source column gives what was simulated. Extracted means the
 drawn amplifier_core from its capacitance-only extraction, with bias,
 test_mux and window_comparator as schematics with junction areas and wire
 estimates. Schematic core means the schematic conveyors loaded with the
 drawn core's extracted capacitors, which the loop-gain benches need because
 the drawn core joins X and XS. The specification's limits are given first,
-and the rows of the project's own follow. The offset in normal mode over
-input CM comes from `signoff sim signoff/kahconveyamp.toml offset_cm
---corner tt` and the gain over input CM at ff, 1.7 V, 85 C from
-`signoff sim signoff/kahconveyamp.toml ac --corner ff_cold`, each on the
-extracted core of a later revision whose circuit is that of the run
-(53ac12f and 08fbb4c).
+and the rows of the project's own follow.
 
 .. list-table::
    :header-rows: 1

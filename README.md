@@ -50,7 +50,7 @@ The files are listed in the table below.
 
 The table below is the specification table of `signoff run
 signoff/kahconveyamp.toml` (signoff 1.6c) in the `.ci/run` of revision
-b0b8f5e on a clean clone with an empty HOME, over the corners tt, ss_cold,
+7b5a765 on a clean clone with an empty HOME, over the corners tt, ss_cold,
 ss_hot and ff_cold. amplifier_core (both conveyors and the gain network) is
 simulated extracted from its drawn layout, with capacitance only and its
 fingers joined; bias, test_mux and window_comparator are still schematic
@@ -104,28 +104,20 @@ gives the figures with their curves.
 | comparator_high_offset | at least -10, at most 10 | 9.1958 | mV | tt, 3sigma of 30 samples | met |
 | comparator_low_offset | at least -10, at most 10 | -9.5317 | mV | tt, 3sigma of 30 samples | met |
 
-The offset_cm and cm_flatness_ff_hot_low_vdd rows were added after that
-run, on later revisions whose circuit is that of the run:
-
-- offset_cm: `signoff sim signoff/kahconveyamp.toml offset_cm --corner tt`
-  on the extracted core of revision 53ac12f gives -11.007 / +9.835 mV at
-  0.35 V, -8.821 / +7.856 mV at 0.85 V and -10.890 / +9.738 mV at 1.35 V
-  input CM. The offset row reads offset mode, where both inputs sit at VCM.
-- cm_flatness_ff_hot_low_vdd: `signoff sim signoff/kahconveyamp.toml ac
-  --corner ff_cold` on the extracted core of revision 08fbb4c gives
-  0.3633 dB. The row holds ff at 1.7 V and 85 C with resistors and
-  capacitors low and VCM at 0.85 V.
-
-The specification holds cm_flatness at every corner, so the row is missed
-at that crossing although the four sign-off corners meet it.
+The offset row reads offset mode, where both inputs sit at VCM. offset_cm
+reads normal mode at each input CM: -11.007 / +9.835 mV at 0.35 V,
+-8.821 / +7.856 mV at 0.85 V and -10.890 / +9.738 mV at 1.35 V.
+cm_flatness_ff_hot_low_vdd holds ff at 1.7 V and 85 C with resistors and
+capacitors low and VCM at 0.85 V. The specification holds cm_flatness at
+every corner, so the row is missed at that crossing although the four
+sign-off corners meet it.
 
 power_on_mode and the rows below it are the project's own. The amplifier is
 not signed off: the verdict is SIGNOFF OPEN, with every failing row on the
 pending list. Its three planted faults are each caught: the cut start-up
 leg of the bias block by the startup row, a beta-multiplier resistor unit
 left out by the supply_current row, and two swapped frame bits by the
-logic_bench row. The whole `.ci/run` took 12 min 26 s of wall time, with other
-simulations sharing the machine for its first minutes.
+logic_bench row. The whole `.ci/run` took 13 min 10 s of wall time.
 
 The drawn core is signed off on its own by `signoff run
 signoff/amplifier_core.toml` in the same run: Magic and KLayout DRC clean,
