@@ -89,7 +89,8 @@ The findings of the first review are listed below.
      - J is 150 uA. The X and Z NMOS are sized for the Z offset current
        (design notes 1.7), and the lag network on the NMOS gate is the
        lighter one, which keeps the P pair path fast at low CM.
-     - ac bench, bandwidth row at the worst CM; offset row
+     - ac bench, bandwidth row at the worst CM; offset row; offset_cm row
+       with one pair on (pending, finding 54)
    * - 8
      - Summing folds cost more noise and offset than budgeted.
      - Erodes margin
@@ -97,7 +98,8 @@ The findings of the first review are listed below.
        gives the largest term of the noise listing, and the tail was
        doubled to 200 uA to raise the input transconductance
        (design notes 1.6).
-     - noise bench, noise row; offset row
+     - noise bench, noise row; offset row; noise_cm and offset_cm rows
+       with one pair on (both pending)
    * - 9
      - Self-test before the bias settles, and a frame without a clear start.
      - Minor
