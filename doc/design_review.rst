@@ -301,7 +301,7 @@ The findings of the review of the first circuit are listed below.
        model, which the T-at-fundamental variant fails
 
 4. Review of the rework
-======================
+=======================
 
 The rework's changes to the architecture (the conveyor's compensation by the
 output-gate capacitance, the comparator's follower inputs and the 80 pF CCM)
@@ -375,7 +375,7 @@ The drawn core's findings are added at the end.
      - stability row
    * - 37
      - The -150 degree limit on the scaled loops is stricter than the margin
-       that it guards: the common-mode loop's least phase lies where |T| is
+       that it guards: the common-mode loop's least phase lies where abs(T) is
        130 to 230, and the scaled loops keep 53 to 71 degrees at their own
        crossover.
      - Note
